@@ -22,4 +22,15 @@ vsup sup vss {vdd}
 iref ref vss {iref}
 xmr ref ref sup sup sg13_lv_pmos w=2u l=2u ng=1
 xmo pin ref sup sup sg13_lv_pmos w=2u l=2u ng=1
+cref ref sup 1p
+cpin pin vss 0.5p
+.ends
+
+* Square-wave AM carrier from a 100 ohm differential source, split about the
+* center tap. env is a 0 to 1 envelope node; emf is the peak differential EMF.
+.subckt bench_am_source rf_p rf_n ctap env emf=20m freq=100meg
+bemf_p ep ctap v={emf/2}*v(env)*sin(6.283185307*{freq}*time)
+bemf_n ctap en v={emf/2}*v(env)*sin(6.283185307*{freq}*time)
+rs_p ep rf_p 50
+rs_n en rf_n 50
 .ends

@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+WAKE_PORTS      := clk pd en_seq rst_seq ready_seq clk_seq rstn_seq en rst ready vddd vss
+SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
+
+LOGIC := build/thz_wake.sp build/thz_sequencer.sp
+
+.PHONY: all logic test chain-am signoff clean
+
+all: logic
+
+logic: $(LOGIC)
+
+# SYNTHESIS
+# abc writes its scratch files under TMPDIR.
+build/%.v: rtl/%.sv scripts/synth.tcl
+	mkdir -p build
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) TOP=$* OUT=$@ yosys -q -l build/$*.yosys.log -c scripts/synth.tcl
+
+# SPICE SUBCIRCUITS
+build/thz_wake.sp: build/thz_wake.v scripts/netlist_to_spice.py
+	python3 scripts/netlist_to_spice.py $< --cells $(CELLS) --liberty $(LIBERTY) \
+		--power vddd --ground vss --ports "$(WAKE_PORTS)" -o $@
+
+build/thz_sequencer.sp: build/thz_sequencer.v scripts/netlist_to_spice.py
+	python3 scripts/netlist_to_spice.py $< --cells $(CELLS) --liberty $(LIBERTY) \
+		--power vddd_sw --ground vss --ports "$(SEQUENCER_PORTS)" -o $@
+
+# TESTS AND SIGN-OFF
+test: logic
+	python3 -m pytest -q tests
+
+chain-am: logic
+	signoff sim signoff/pixel.toml chain_am --corner tt
+
+signoff: logic
+	signoff run signoff/pixel.toml
+
+clean:
+	rm -f $(LOGIC) $(LOGIC:.sp=.v) $(LOGIC:.sp=.yosys.log)

@@ -1,0 +1,56 @@
+chain_ac: detector to differential output, small signal
+.include ../cells/thz_front_end.sp
+.include ../benches/bench_sources.sp
+
+* SUPPLY AND CONTROLS
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+vrst rst 0 0
+
+* SOURCES AND LOADS
+* The test signal sits between the detector's sources and ground, so the
+* detector's own channel is the source impedance.
+vsrc dsrc 0 dc 0 ac 1
+xantenna rf_p rf_n vgb bench_antenna emf=0
+xibias ibias 0 bench_ibias
+xdut vdda 0 dsrc rf_p rf_n vgb ibias en rst outp outn thz_front_end
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+save outp outn vgb xdut.vcm xdut.xamp.gatep xdut.xamp.gaten @n.xdut.xdet.xm1.nsg13_lv_nmos[gds]
+
+* OPERATING POINT
+op
+let vcm = v(xdut.vcm)
+let input_dc = (v(xdut.xamp.gatep) + v(xdut.xamp.gaten))/2
+let output_cm = (v(outp) + v(outn))/2
+let input_offset_mv = 1000*abs(input_dc - vcm)
+let output_offset_mv = 1000*abs(output_cm - vcm)
+echo "vcm_v = $&vcm"
+echo "ota_input_dc_v = $&input_dc"
+echo "ota_input_offset_mv = $&input_offset_mv"
+echo "output_cm_v = $&output_cm"
+echo "output_cm_offset_mv = $&output_offset_mv"
+let vgb_v = v(vgb)
+let detector_rds_kohm = 1e-3/@n.xdut.xdet.xm1.nsg13_lv_nmos[gds]
+echo "vgb_v = $&vgb_v"
+echo "detector_rds_kohm = $&detector_rds_kohm"
+
+* FREQUENCY RESPONSE
+ac dec 40 1 10meg
+let gain = db(v(outp) - v(outn))
+meas ac gain16 find gain at=16k
+meas ac peak max gain
+let corner = peak - 3
+meas ac f_upper when gain=$&corner fall=last
+meas ac f_lower when gain=$&corner rise=1
+let gain_db = gain16
+let bandwidth_khz = f_upper/1000
+let highpass_hz = f_lower
+echo "gain_db = $&gain_db"
+echo "bandwidth_khz = $&bandwidth_khz"
+echo "highpass_hz = $&highpass_hz"
+.endc
+.end

@@ -1,0 +1,43 @@
+Pixel wake-up from power-down
+.include ../cells/thz_pixel.sp
+.include bench_sources.sp
+
+* The kit cells' Newton iterations stall at clock edges on the switched
+* supply with the default charge tolerance, so it is tightened here.
+.option chgtol=1e-16
+
+.param trel=10.002u
+
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xibias ibias_src 0 bench_ibias
+vmeas_ibias ibias_src ibias 0
+
+* PIXEL
+xpix vdda vddd 0 rf_p rf_n vgb ibias pd clk ready outp outn thz_pixel
+xantenna rf_p rf_n vgb bench_antenna emf=0
+cload_p outp 0 1p
+cload_n outn 0 1p
+cload_ready ready 0 1p
+
+* CLOCK AND POWER-DOWN
+* pd falls 2 ns after a rising clock edge, so the synchroniser just misses it.
+vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
+rclk clk_drive clk 1k
+vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
+rpd pd_drive pd 1k
+
+.control
+save v(pd) v(outp) v(outn) v(vdda) v(vddd) i(vvdda) i(vvddd) i(vmeas_ibias) v(ready)
+tran 5n 50.5u 0 5n
+let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let i_vdda = -i(vvdda)
+let i_vddd = -i(vvddd)
+let i_ibias = i(vmeas_ibias)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_tran.txt pd vout vcm vdda vddd i_vdda i_vddd i_ibias ready
+.endc
+.end

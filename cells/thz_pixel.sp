@@ -1,0 +1,20 @@
+.include thz_front_end.sp
+.include ../build/thz_wake.sp
+.include ../build/thz_sequencer.sp
+
+.subckt thz_pixel vdda vddd vss rf_p rf_n vgb ibias pd clk ready outp outn
+
+* ALWAYS-ON LOGIC
+xwake clk pd en_seq rst_seq ready_seq clk_seq rstn_seq en rst ready vddd vss thz_wake
+
+* SWITCHED LOGIC
+xswitch vddd vddd_sw pd vss thz_power_switch
+xsequencer clk_seq rstn_seq en_seq rst_seq ready_seq vddd_sw vss thz_sequencer
+
+* ANALOG
+xfront vdda vss vss rf_p rf_n vgb ibias en rst outp outn thz_front_end
+
+* WIRE ESTIMATES
+cw_en en vss 5f        $ wire estimate, logic to bias block across the pixel
+cw_rst rst vss 5f      $ wire estimate, logic to reset switches
+.ends
