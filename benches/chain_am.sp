@@ -6,7 +6,12 @@ Whole pixel, one 16 kHz square-wave AM period on a 100 MHz carrier
 * supply with the default charge tolerance, so it is tightened here.
 .option chgtol=1e-16
 
-.param trel=2.002u tam=26u half=31.25u emf=40m
+* The time step is capped at 5 ns for the logic's sake. While the carrier is on,
+* the truncation-error control takes about 15 steps a carrier period, which puts
+* the rectified voltage about 14% high against 0.1 ns steps (a detector-only
+* check at this power). The detector alone below sees the same steps.
+
+.param trel=2.002u tam=22u half=31.25u emf=90m
 .csparam tstop={tam+2*half+0.2u}
 
 * SUPPLIES
@@ -34,6 +39,12 @@ xdetector rfd_p rfd_n vdet 0 0 thz_detector
 xcarrier_detector rfd_p rfd_n vgb envelope bench_am_source emf={emf}
 cw_vdet vdet 0 5f      $ wire estimate
 
+* The open det carries the second harmonic of the carrier, which the 5 ns
+* samples written below would alias. The probe filters it (100 ns) and draws
+* no DC current.
+rprobe vdet vdet_probe 1meg
+cprobe vdet_probe 0 0.1p
+
 * GAIN RUN
 * A second front end, awake, for the 16 kHz gain from the detector's source return.
 xfront vdda 0 dsrc rfg_p rfg_n vgbg ibias_gain enable 0 outg_p outg_n thz_front_end
@@ -45,10 +56,12 @@ cloadg_p outg_p 0 1p
 cloadg_n outg_n 0 1p
 
 .control
-save v(outp) v(outn) v(vdet) v(envelope) v(ready) v(outg_p) v(outg_n)
-tran 20n $&tstop 0 0.5n
+save v(outp) v(outn) v(vdet_probe) v(envelope) v(ready) v(outg_p) v(outg_n)
+tran 5n $&tstop 0 5n
 let vout = v(outp) - v(outn)
-let vdet = v(vdet)
+let vdet = v(vdet_probe)
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
 let envelope = v(envelope)
 let ready = v(ready)
 linearize vout vdet envelope ready

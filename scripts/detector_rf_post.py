@@ -60,14 +60,7 @@ def figures(folder):
     if shift == 0 or residual > MAX_FIT_RESIDUAL * abs(shift):
         raise TableError(f"det does not settle as one exponential (residual {residual:.3g} V)")
 
-    wave = rf_amplitude.read_waveforms(
-        folder / "rf_wave.txt", ["time", "gate_p", "gate_n", "drain_p", "drain_n"], WAVE_PERIODS
-    )
-    time = wave["time"]
-    gate = 0.5 * (rf_amplitude.amplitude(time, wave["gate_p"], WAVE_PERIODS)
-                  + rf_amplitude.amplitude(time, wave["gate_n"], WAVE_PERIODS))
-    follow = 0.5 * (rf_amplitude.ratio(time, wave["drain_p"], wave["gate_p"], WAVE_PERIODS)
-                    + rf_amplitude.ratio(time, wave["drain_n"], wave["gate_n"], WAVE_PERIODS))
+    gate, follow = rf_amplitude.gate_and_follow(folder / "rf_wave.txt", WAVE_PERIODS)
 
     # The shift is negative; the row takes its size.
     return {

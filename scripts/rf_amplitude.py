@@ -79,3 +79,12 @@ def ratio(time, signal, reference, periods, frequency=FREQUENCY):
     if bottom == 0:
         raise TableError("the reference has no component at the frequency")
     return top / bottom
+
+
+def gate_and_follow(path, periods):
+    """Mean gate amplitude of the pair and mean drain-to-gate phasor ratio, from one wave table."""
+    wave = read_waveforms(path, ["time", "gate_p", "gate_n", "drain_p", "drain_n"], periods)
+    time = wave["time"]
+    gate = 0.5 * (amplitude(time, wave["gate_p"], periods) + amplitude(time, wave["gate_n"], periods))
+    follow = 0.5 * (ratio(time, wave["drain_p"], wave["gate_p"], periods) + ratio(time, wave["drain_n"], wave["gate_n"], periods))
+    return gate, follow

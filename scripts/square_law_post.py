@@ -49,14 +49,7 @@ def figures(folder):
     if rectified == 0 or abs(drift) > MAX_DRIFT * abs(rectified):
         raise TableError(f"det is still moving by {drift:.3g} V a window")
 
-    wave = rf_amplitude.read_waveforms(
-        folder / "sq_wave.txt", ["time", "gate_p", "gate_n", "drain_p", "drain_n"], WAVE_PERIODS
-    )
-    time = wave["time"]
-    gate = 0.5 * (rf_amplitude.amplitude(time, wave["gate_p"], WAVE_PERIODS)
-                  + rf_amplitude.amplitude(time, wave["gate_n"], WAVE_PERIODS))
-    follow = 0.5 * (rf_amplitude.ratio(time, wave["drain_p"], wave["gate_p"], WAVE_PERIODS)
-                    + rf_amplitude.ratio(time, wave["drain_n"], wave["gate_n"], WAVE_PERIODS))
+    gate, follow = rf_amplitude.gate_and_follow(folder / "sq_wave.txt", WAVE_PERIODS)
 
     # The rectified voltage is negative, so the formula is compared with its negative.
     formula = gate**2 / (4 * overdrive)
