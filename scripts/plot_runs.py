@@ -31,16 +31,18 @@ def plot_wakeup(folder, output):
 
 
 def plot_chain_am(folder, output):
-    table = spice_table.read(folder / "chain_am_tran.txt", ["time", "vout", "vdet", "envelope"], min_rows=100)
-    time = table["time"] * 1e6
+    table = spice_table.read(folder / "chain_am_tran.txt", ["time", "vout", "vdet", "envelope", "ready"], min_rows=100)
+    # From ready on, so that the wake-up transient does not set the scale
+    shown = table["ready"] > 0.5 * table["ready"].max()
+    time = table["time"][shown] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    top.plot(time, table["vout"] * 1e3)
+    top.plot(time, table["vout"][shown] * 1e3)
     top.set_ylabel("outp - outn (mV)")
-    bottom.plot(time, table["vdet"] * 1e6, label="detector alone")
+    bottom.plot(time, table["vdet"][shown] * 1e6, label="detector alone")
     bottom.set_ylabel("det (uV)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="lower right")
-    figure.suptitle(f"One 16 kHz AM period on 100 MHz, {folder.name}, schematic")
+    figure.suptitle(f"One 16 kHz AM period on 100 MHz after ready, {folder.name}, schematic")
     figure.tight_layout()
     figure.savefig(output)
 

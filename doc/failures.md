@@ -24,3 +24,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Latch clock gate leaked in power-down.** sg13g2_lgcp_1 drew 15.6 nA from vddd at tt because its clock inverters toggle while the gate is closed. Fix: an and2 with the clock on its bottom NMOS (1.2 nA).
 - **vddd_sw dipped 12% at clock edges with 0.5 pF.** Fix: 1 pF (55 mV dip at tt).
 - **Transient runs stopped with "Timestep too small" at clock edges.** It happened only with the sequencer on the switched supply, at tt and ss_cold, at a different edge for each small change of options. Tolerance changes moved the failure but did not remove it. Fix: the whole-pixel benches tighten the charge tolerance (chgtol = 1e-16) and cap the time step at 5 ns, which ran at all three corners.
+
+## Whole-pixel benches
+
+- **chain_am ran past its 30-minute limit.** A 0.5 ns cap on the time step over the whole 88 us run, with about 480 PSP devices, was too slow. Fix: the cap is 5 ns (as for the logic) and the truncation-error control resolves the carrier while it is on (about 68,000 time points in all at tt, 25 minutes). A detector-only check shows that these steps read the rectified voltage about 14% high against 0.1 ns steps; the detector-alone reference in the same run sees the same steps.
+- **The detector-alone reference read +30 uV where the pixel's detector gave about -370 uV.** The open det carries the carrier's second harmonic, and the table was written on a 5 ns grid, which aliased it. Fix: a 1 MOhm, 0.1 pF probe filter on the reference's det, which draws no DC current.
