@@ -6,9 +6,9 @@
 
 * INPUT AND FEEDBACK CAPACITORS
 XCIP inp gatep cap_cmim w=6.4u l=6.4u m=32                     ; 2.0 pF, 32 units
-XCIN inn gaten cap_cmim w=6.4u l=6.4u m=32
+XCIN inn gaten cap_cmim w=6.4u l=6.4u m=32                     ; matches XCIP
 XCFP gatep outn cap_cmim w=6.4u l=6.4u m=1                     ; 62.5 fF unit
-XCFN gaten outp cap_cmim w=6.4u l=6.4u m=1
+XCFN gaten outp cap_cmim w=6.4u l=6.4u m=1                      ; matches XCFP
 
 * DC FEEDBACK
 XRP gatep outn vpr vcm thz_pseudo_resistor

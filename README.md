@@ -62,7 +62,7 @@ The plots come from the same run, drawn by `python3 scripts/plot_runs.py build/s
 
 ## Use
 
-The tools are ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
+The tools are ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest (matplotlib for the plots), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 
 Run the whole-pixel bench (one 16 kHz AM period after wake-up) at tt:
 
