@@ -50,6 +50,11 @@ let gain_db = gain16
 let bandwidth_khz = f_upper/1000
 let highpass_hz = f_lower
 echo "gain_db = $&gain_db"
+
+* AIM OF 30 +/- 0.3 dB
+* Positive while the gain lies inside the aim, negative by the amount it misses.
+let aim_margin_db = 0.3 - abs(gain16 - 30)
+echo "gain_aim_margin_db = $&aim_margin_db"
 echo "bandwidth_khz = $&bandwidth_khz"
 echo "highpass_hz = $&highpass_hz"
 .endc

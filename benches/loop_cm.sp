@@ -1,13 +1,9 @@
 loop_cm: common-mode loop gain at the OTA outputs
-* The amplifier below is wired exactly as thz_amplifier, with the probe
-* between the OTA outputs (drivep, driven) and everything they drive.
+* The probe sits between the core's OTA outputs (drivep, driven) and
+* outp, outn, which the front end joins.
 * Tian's double injection, here in common mode, gives the loop gain
 * through the CMFB without relying on the impedances on either side.
-.include ../cells/thz_detector.sp
-.include ../cells/thz_bias.sp
-.include ../cells/thz_ota.sp
-.include ../cells/thz_cmfb.sp
-.include ../cells/thz_pseudo_resistor.sp
+.include ../cells/thz_front_end.sp
 .include ../benches/bench_sources.sp
 
 * SUPPLY AND CONTROLS
@@ -24,20 +20,7 @@ xbias vdda 0 ibias en vgb vcm vbp vbpc vbnc vbn vpr thz_bias
 cwdet det 0 5f
 
 * AMPLIFIER
-xcip det gatep cap_cmim w=6.4u l=6.4u m=32
-xcin 0 gaten cap_cmim w=6.4u l=6.4u m=32
-xcfp gatep outn cap_cmim w=6.4u l=6.4u m=1
-xcfn gaten outp cap_cmim w=6.4u l=6.4u m=1
-xrp gatep outn vpr vcm thz_pseudo_resistor
-xrn gaten outp vpr vcm thz_pseudo_resistor
-xmrp gatep rst outn 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xmrn gaten rst outp 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xota gatep gaten drivep driven vcmc vbp vbpc vbnc vbn vdda 0 thz_ota
-xcmfb outp outn vcm vcmc vbp vdda 0 thz_cmfb
-cwgp gatep 0 15f
-cwgn gaten 0 15f
-cwop outp 0 10f
-cwon outn 0 10f
+xamp vdda 0 det 0 drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
 
 * PROBE
 vinjp outp drivep dc 0 ac 0.5 0

@@ -2,24 +2,35 @@
 .include thz_cmfb.sp
 .include thz_pseudo_resistor.sp
 
-.subckt thz_amplifier vdda vss inp inn outp outn rst vcm vbp vbpc vbnc vbn vpr
+.subckt thz_amplifier vdda vss inp inn drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr
 
 * INPUT AND FEEDBACK CAPACITORS
-XCIP inp gatep cap_cmim w=6.4u l=6.4u m=32                     ; 2.0 pF, 32 units
-XCIN inn gaten cap_cmim w=6.4u l=6.4u m=32                     ; matches XCIP
+XCIP inp gatep cap_cmim w=6.4u l=6.4u m=33                     ; 2.06 pF, 33 units for 30 dB after the OTA's finite gain
+XCIN inn gaten cap_cmim w=6.4u l=6.4u m=33                     ; matches XCIP
 XCFP gatep outn cap_cmim w=6.4u l=6.4u m=1                     ; 62.5 fF unit
-XCFN gaten outp cap_cmim w=6.4u l=6.4u m=1                      ; matches XCFP
+XCFN gaten outp cap_cmim w=6.4u l=6.4u m=1                     ; matches XCFP
 
 * DC FEEDBACK
 XRP gatep outn vpr vcm thz_pseudo_resistor
 XRN gaten outp vpr vcm thz_pseudo_resistor
 
+* RESET DRIVE
+* The NMOS gates take rst itself and the PMOS gates its complement from one
+* fast inverter, so both edges land within a few ns and their charges
+* cancel. Slow ramps were tried and were worse, because det (105 kOhm)
+* then moves while the switch opens and the amplifier holds the error.
+* With rst low both switches are off, whichever supply is up.
+XMIP rstb rst vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1         ; edge within a few ns of rst
+XMIN rstb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; edge within a few ns of rst
+
 * RESET SWITCHES
-XMRP gatep rst outn vss sg13_lv_nmos w=4u l=0.13u ng=1         ; Ron near 3 kOhm at ss_cold
-XMRN gaten rst outp vss sg13_lv_nmos w=4u l=0.13u ng=1          ; matches XMRP
+XMRP gatep rst outn vss sg13_lv_nmos w=2u l=0.13u ng=2         ; Ron under 2 kOhm with its partner at every corner
+XMRN gaten rst outp vss sg13_lv_nmos w=2u l=0.13u ng=2         ; matches XMRP
+XMQP gatep rstb outn vdda sg13_lv_pmos w=2u l=0.13u ng=2       ; same width as XMRP, so the overlap charges cancel
+XMQN gaten rstb outp vdda sg13_lv_pmos w=2u l=0.13u ng=2       ; matches XMQP
 
 * OTA AND CMFB
-XOTA gatep gaten outp outn vcmc vbp vbpc vbnc vbn vdda vss thz_ota
+XOTA gatep gaten drivep driven vcmc vbp vbpc vbnc vbn vdda vss thz_ota
 XCMFB outp outn vcm vcmc vbp vdda vss thz_cmfb
 
 * WIRE ESTIMATES
@@ -27,4 +38,6 @@ CWGP gatep vss 15f
 CWGN gaten vss 15f
 CWOP outp vss 10f
 CWON outn vss 10f
+CWR rst vss 3f
+CWRB rstb vss 3f
 .ends

@@ -30,18 +30,42 @@ XMB2 p2 vbpc vdda vdda sg13_lv_pmos w=0.5u l=6u ng=1            ; long and narro
 XMC2 vbpc vbpc p2 vdda sg13_lv_pmos w=2u l=0.5u ng=1           ; PMOS cascode unit
 
 * COMMON-MODE REFERENCE AND NMOS CASCODE LINE
-* Resistors on copies of ibias set vcm and the folding-node voltage, which
-* then hold within about 10% at every corner. A MOS diode would move vcm
-* by 0.1 V each way. The cascode replica sits on the tap, so the OTA's
-* folding nodes follow the tap near 0.2 V.
-XMP4 p4 vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=2               ; 500 nA
-XMS4 vcm enb p4 vdda sg13_lv_pmos w=1u l=0.13u ng=1             ; minimum-length enable switch
-XR4A vcm tap vss rppd w=0.5u l=915u                             ; 460 kOhm
-XR4B tap vss vss rppd w=0.5u l=530u                             ; 267 kOhm, tap near 0.2 V
+* Vcm and the folding-node tap come from a divider on vdda, not from a
+* mirrored copy of ibias. A mirrored current carried the reference diode's
+* and the bench source's mismatch (8% in all, 35 to 50 mV of Vcm), while
+* the divider's ratio holds to under 1%. Vcm then follows vdda, which is
+* what the PMOS pair's headroom does too. Every segment is one unit, so
+* each leg averages its own mismatch.
+XMS4 top enb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1           ; enable switch, under 1 kOhm
+XR4_1 top r1 vss rppd w=0.5u l=160u                             ; 83 kOhm unit, 16 units above vcm
+XR4_2 r1 r2 vss rppd w=0.5u l=160u
+XR4_3 r2 r3 vss rppd w=0.5u l=160u
+XR4_4 r3 r4 vss rppd w=0.5u l=160u
+XR4_5 r4 r5 vss rppd w=0.5u l=160u
+XR4_6 r5 r6 vss rppd w=0.5u l=160u
+XR4_7 r6 r7 vss rppd w=0.5u l=160u
+XR4_8 r7 r8 vss rppd w=0.5u l=160u
+XR4_9 r8 r9 vss rppd w=0.5u l=160u
+XR4_10 r9 r10 vss rppd w=0.5u l=160u
+XR4_11 r10 r11 vss rppd w=0.5u l=160u
+XR4_12 r11 r12 vss rppd w=0.5u l=160u
+XR4_13 r12 r13 vss rppd w=0.5u l=160u
+XR4_14 r13 r14 vss rppd w=0.5u l=160u
+XR4_15 r14 r15 vss rppd w=0.5u l=160u
+XR4_16 r15 vcm vss rppd w=0.5u l=160u
+XR4_17 vcm r16 vss rppd w=0.5u l=160u                           ; 5 units from vcm to the tap
+XR4_18 r16 r17 vss rppd w=0.5u l=160u
+XR4_19 r17 r18 vss rppd w=0.5u l=160u
+XR4_20 r18 r19 vss rppd w=0.5u l=160u
+XR4_21 r19 tap vss rppd w=0.5u l=160u
+XR4_22 tap r20 vss rppd w=0.5u l=160u                           ; 4 units under the tap
+XR4_23 r20 r21 vss rppd w=0.5u l=160u
+XR4_24 r21 r22 vss rppd w=0.5u l=160u
+XR4_25 r22 vss vss rppd w=0.5u l=160u
 XC4 vcm vss cap_cmim w=11.5u l=11.5u                            ; 0.2 pF
 XMP3 p3 vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1               ; mirror unit
 XMS3 vbnc enb p3 vdda sg13_lv_pmos w=1u l=0.13u ng=1            ; minimum-length enable switch
-XMC3 vbnc vbnc tap vss sg13_lv_nmos w=2u l=2u ng=1              ; NMOS cascode unit
+XMC3 vbnc vbnc tap vss sg13_lv_nmos w=4u l=4u ng=1              ; NMOS cascode unit, its 250 nA lifts the tap by near 50 mV
 
 * DETECTOR GATE BIAS
 XMP5 p5 vbp vdda vdda sg13_lv_pmos w={replica_ratio*2u} l=1u ng=1 ; mirror unit scaled by replica_ratio
