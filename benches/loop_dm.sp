@@ -18,10 +18,12 @@ xantenna rf_p rf_n vgb bench_antenna emf=0
 xibias ibias 0 bench_ibias
 xdet rf_p rf_n det dsrc 0 thz_detector
 xbias vdda 0 ibias en vgb vcm vbp vbpc vbnc vbn vpr thz_bias
+xdark vgb vgb dark 0 0 thz_detector
 cwdet det 0 5f
+cwdark dark 0 5f
 
 * AMPLIFIER
-xamp vdda 0 det 0 drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
+xamp vdda 0 det dark drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
 
 * PROBE
 vinjp outp drivep dc 0 ac 0.5 0

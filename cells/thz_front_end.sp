@@ -5,10 +5,21 @@
 .subckt thz_front_end vdda vss dsrc rf_p rf_n vgb ibias en rst outp outn
 XDET rf_p rf_n det dsrc vss thz_detector
 XBIAS vdda vss ibias en vgb vcm vbp vbpc vbnc vbn vpr thz_bias
+
+* DARK DETECTOR
+* A copy of the detector with both gates on vgb and no antenna feeds inn,
+* so both input capacitors see the same source impedance (near 105 kOhm
+* and the drains' capacitance) at every corner. The reset switches' channel
+* charge then splits alike on the two sides. With inn on vss it did not,
+* and release left a 1.6 mV differential step at ff_hot. The copy adds its
+* own thermal noise, 40 to 45 nV/rtHz at 16 kHz (added in power).
+XDARK vgb vgb dark vss vss thz_detector
+
 * The core's OTA outputs (drivep, driven) join outp and outn here, so the
 * loop benches can break the loop between them.
-XAMP vdda vss det vss outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
+XAMP vdda vss det dark outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
 
 * WIRE ESTIMATES
 CWDET det vss 5f
+CWDARK dark vss 5f
 .ends
