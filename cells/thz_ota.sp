@@ -24,7 +24,7 @@ XMKN outn vbnc foldn vss sg13_lv_nmos w=24u l=4u ng=6           ; matches XMKP
 * correct a mirror error of about 28% either way. The fixed part is two
 * devices in series, each 20 fingers of 2.12 um, because a single 8 um
 * device has a different threshold from the 4 um bias diode.
-XMFP foldp vbn sfp vss sg13_lv_nmos w=42.4u l=4u ng=20        ; 2.5 uA, upper half of the stack
+XMFP foldp vbn sfp vss sg13_lv_nmos w=42.4u l=4u ng=20        ; 10.6 diode units, 2.75 uA at tt, upper half of the stack
 XMFP2 sfp vbn vss vss sg13_lv_nmos w=42.4u l=4u ng=20         ; lower half of the stack
 XMFN foldn vbn sfn vss sg13_lv_nmos w=42.4u l=4u ng=20        ; matches XMFP
 XMFN2 sfn vbn vss vss sg13_lv_nmos w=42.4u l=4u ng=20         ; matches XMFP2
