@@ -1,4 +1,4 @@
-Pixel wake-up from power-down
+Pixel wake-up, ready and power-down again
 .include ../cells/thz_pixel.sp
 .include bench_sources.sp
 
@@ -6,7 +6,13 @@ Pixel wake-up from power-down
 * supply with the default charge tolerance, so it is tightened here.
 .option chgtol=1e-16
 
-.param trel=10.002u
+* pd falls 2 ns after a rising clock edge. The clock gate holds clk_seq high
+* in power-down, so the synchroniser first samples one full period later,
+* which is the slowest release phase. pd rises again 41 us after release,
+* once the output has been judged at 40 us.
+.param trel=5.002u tsleep={trel+41u} tstep=5n
+.csparam tstop={trel+61.5u}
+.csparam tstep={tstep}
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
@@ -22,22 +28,23 @@ cload_n outn 0 1p
 cload_ready ready 0 1p
 
 * CLOCK AND POWER-DOWN
-* pd falls 2 ns after a rising clock edge, so the synchroniser just misses it.
 vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 rclk clk_drive clk 1k
-vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
+vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0 {tsleep} 0 {tsleep+1n} {vddd})
 rpd pd_drive pd 1k
 
 .control
-save v(pd) v(outp) v(outn) v(vdda) v(vddd) i(vvdda) i(vvddd) i(vmeas_ibias) v(ready)
-tran 5n 50.5u 0 5n
+set num_threads=1
+save v(pd) v(outp) v(outn) v(vdda) v(vddd) v(xpix.vddd_sw) i(vvdda) i(vvddd) i(vmeas_ibias) v(ready)
+tran $&tstep $&tstop 0 $&tstep
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
+let vddd_sw = v(xpix.vddd_sw)
 let i_vdda = -i(vvdda)
 let i_vddd = -i(vvddd)
 let i_ibias = i(vmeas_ibias)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup_tran.txt pd vout vcm vdda vddd i_vdda i_vddd i_ibias ready
+wrdata wakeup_tran.txt pd vout vcm vdda vddd vddd_sw i_vdda i_vddd i_ibias ready
 .endc
 .end
