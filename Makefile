@@ -7,10 +7,11 @@ WAKE_PORTS      := clk pd en_seq rst_seq ready_seq clk_seq rstn_seq en rst ready
 SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic test chain-am signoff clean
+.PHONY: all logic layout test chain-am signoff clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)
 
@@ -28,6 +29,15 @@ build/thz_wake.sp: build/thz_wake.v scripts/netlist_to_spice.py
 build/thz_sequencer.sp: build/thz_sequencer.v scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< --cells $(CELLS) --liberty $(LIBERTY) \
 		--power vddd_sw --ground vss --ports "$(SEQUENCER_PORTS)" -o $@
+
+# LAYOUT
+layout: build/layout/thz_amplifier.gds
+
+build/layout/thz_amplifier.gds: layout/thz_amplifier.tcl
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	! grep -B2 -A2 '^Error' build/layout/magic.log
+	test -s $@
 
 # TESTS AND SIGN-OFF
 test: logic

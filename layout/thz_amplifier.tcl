@@ -1,0 +1,531 @@
+# Magic script of the amplifier core: magic -dnull -noconsole -rcfile RC layout/thz_amplifier.tcl
+# It writes thz_amplifier.gds into $env(LAYOUT_OUT).
+
+set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+foreach stale [glob -nocomplain *.mag *.ext *.gds] {file delete $stale}
+load thz_amplifier -silent
+snap internal
+units microns
+drc off
+
+# PRIMITIVES
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y {wx 0.2} {wy 0.2}} {
+    rect $layer [expr {$x - $wx/2.0}] [expr {$y - $wy/2.0}] [expr {$x + $wx/2.0}] [expr {$y + $wy/2.0}]
+}
+
+# Vias from metal $from up to metal $to, with a pad of minimum area on each metal between.
+proc stack {x y from to} {
+    for {set i $from} {$i < $to} {incr i} {
+        via via$i $x $y
+        if {$i > $from} {
+            rect m$i [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+proc vwire {layer x y0 y1 {width 0.2}} {
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    rect $layer [expr {$x - $width/2.0}] [expr {$y0 - 0.15}] [expr {$x + $width/2.0}] [expr {$y1 + 0.15}]
+}
+
+proc hwire {layer y x0 x1 {width 0.3}} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    rect $layer [expr {$x0 - 0.15}] [expr {$y - $width/2.0}] [expr {$x1 + 0.15}] [expr {$y + $width/2.0}]
+}
+
+proc port_label {name layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# DEVICES
+# Kit MOS cells with all gates joined on metal1. Each finger's source or drain is
+# a metal2 stripe; stripe k sits at (k - nf/2) pitches from the centre, even k
+# being drains. Every device has an even finger count, so it is mirror-symmetric.
+
+proc mos_size {type w l nf} {
+    set edge [expr {[string match *pmos $type] ? 0.92 : 0.30}]
+    return [list [expr {$nf*($l + 0.38) + $edge}] [expr {$w + 0.74}]]
+}
+
+proc mos {name type w l nf x y} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf conn_gates 1 viagate 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    if {$nf == 1} {
+        # The lone bottom gate contact is under metal1's minimum area.
+        set cx [expr {($x1 + $x2)/2.0}]
+        set yb [expr {($y1 + $y2 - $w)/2.0 - 0.22}]
+        rect m1 [expr {$cx - 0.15}] [expr {$yb - 0.5}] [expr {$cx + 0.15}] $yb
+    }
+    lassign [mos_size $type $w $l $nf] width height
+    if {abs(($x2 - $x1) - $width) > 0.01 || abs(($y2 - $y1) - $height) > 0.01} {
+        error "$name: drawn [expr {$x2 - $x1}] x [expr {$y2 - $y1}], expected $width x $height"
+    }
+    set cx [expr {($x1 + $x2)/2.0}]
+    set cy [expr {($y1 + $y2)/2.0}]
+    set pitch [expr {$l + 0.38}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$cx + ($k - $nf/2.0)*$pitch}]
+    }
+    return [dict create type $type w $w l $l nf $nf x1 $x1 y1 $y1 x2 $x2 y2 $y2 cx $cx cy $cy \
+        stripes $stripes gx [expr {$cx + (0.5 - $nf/2.0)*$pitch}] gy [expr {$cy + $w/2.0 + 0.67}]]
+}
+
+# TERMINALS
+# Every terminal ends in a via3 at an access point, from which a metal4 riser
+# runs to its net's metal3 track in the channel above the row. Sources and
+# drains of a multi-finger device are first joined by a metal3 strap, sources
+# above the centre line and drains below it. Short-gate devices jog their
+# source and drain outward, because three risers do not fit in one pitch.
+
+set risers {}
+
+proc access {dev term} {
+    dict with dev {}
+    set pitch [expr {$l + 0.38}]
+    if {$term eq "G"} {
+        rect m1 [expr {$gx - 0.15}] [expr {$cy + $w/2.0 + 0.12}] [expr {$gx + 0.15}] [expr {$gy + 0.25}]
+        stack $gx $gy 1 4
+        return [list $gx $gy]
+    }
+    set first [expr {$term eq "D" ? 0 : 1}]
+    set picked {}
+    for {set k $first} {$k <= $nf} {incr k 2} {lappend picked [lindex $stripes $k]}
+    if {$nf == 1} {
+        set y $cy
+    } else {
+        set y [expr {$term eq "D" ? $cy - $w/4.0 : $cy + $w/4.0}]
+    }
+    foreach x $picked {
+        via via2 $x $y
+        if {$w < 1.0} {rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]}
+    }
+    set x [lindex $picked 0]
+    if {[llength $picked] > 1} {
+        hwire m3 $y [lindex $picked 0] [lindex $picked end]
+    } else {
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    if {$pitch < 0.82} {
+        set jog [expr {$term eq "D" ? $x - 0.6 : $x + 0.6}]
+        hwire m3 $y $x $jog 0.5
+        set x $jog
+    }
+    via via3 $x $y
+    return [list $x $y]
+}
+
+# Channel tracks: channel c lies above row c; its nets are given in order.
+proc track_y {channel net} {
+    global channel_base channel_nets
+    set index [lsearch -exact [dict get $channel_nets $channel] $net]
+    if {$index < 0} {error "net $net has no track in channel $channel"}
+    return [expr {[dict get $channel_base $channel] + 0.8 + 0.8*$index}]
+}
+
+proc hook {dev term net channel} {
+    global risers tracks
+    lassign [access $dev $term] x y
+    set yt [track_y $channel $net]
+    foreach r $risers {
+        lassign $r rx ry0 ry1 rnet
+        if {$rnet ne $net && abs($rx - $x) < 0.41 && $y < $ry1 + 0.4 && $yt > $ry0 - 0.4} {
+            error "riser of $net at $x collides with $rnet"
+        }
+    }
+    lappend risers [list $x $y $yt $net]
+    vwire m4 $x $y $yt
+    via via3 $x $yt
+    dict lappend tracks "$channel $net" $x
+}
+
+# ROWS
+# A row is a list of devices placed outward from the centre line: a centre
+# device, or a mirrored pair whose right half takes the nets after the bar.
+# Each entry: names, type, w (per finger), l, fingers, D G S nets.
+
+# Place the devices of one row with their bottoms at y; return their terminals.
+proc place_row {entries y} {
+    set cursor 1.5
+    set placed {}
+    foreach entry $entries {
+        lassign $entry names type w l nf nets
+        lassign [mos_size $type $w $l $nf] width
+        set halves [split $names /]
+        set netsets [split $nets /]
+        if {[llength $halves] == 1} {
+            set dev [mos $names $type $w $l $nf [expr {-$width/2.0}] $y]
+            lappend placed [list $dev [lindex $netsets 0]]
+            set cursor [expr {$width/2.0 + 0.5}]
+        } else {
+            set left [mos [lindex $halves 0] $type $w $l $nf [expr {-$cursor - $width}] $y]
+            set right [mos [lindex $halves 1] $type $w $l $nf $cursor $y]
+            lappend placed [list $left [lindex $netsets 0]] [list $right [lindex $netsets 1]]
+            set cursor [expr {$cursor + $width + 1.0}]
+        }
+    }
+    return $placed
+}
+
+# Input pair: units of two fingers in a common-centroid sequence with a dummy
+# at each end. Units are placed left to right, centred on the core's axis.
+proc place_sequence {pattern units y} {
+    set count [string length $pattern]
+    lassign [dict get $units D] type w l nf
+    lassign [mos_size $type $w $l $nf] width
+    set x [expr {-($count*$width + ($count - 1)*0.5)/2.0}]
+    set placed {}
+    set index 0
+    foreach letter [split $pattern ""] {
+        lassign [dict get $units $letter] type w l nf nets
+        lappend placed [list [mos "XPAIR$index$letter" $type $w $l $nf $x $y] $nets]
+        set x [expr {$x + $width + 0.5}]
+        incr index
+    }
+    return $placed
+}
+
+# TAPS AND WELLS
+# A tap strip runs under each row (ptap to vss, or ntap in the row's well) and
+# its metal1 continues to the spine of its net.
+
+proc tap_strip {kind net x1 x2 y} {
+    global taps
+    if {$kind eq "n"} {
+        rect psd $x1 $y $x2 [expr {$y + 0.6}]
+        rect psc [expr {$x1 + 0.2}] [expr {$y + 0.17}] [expr {$x2 - 0.2}] [expr {$y + 0.43}]
+    } else {
+        rect nsd $x1 $y $x2 [expr {$y + 0.6}]
+        rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.17}] [expr {$x2 - 0.2}] [expr {$y + 0.43}]
+    }
+    lappend taps [list $net $x1 $x2 [expr {$y + 0.3}]]
+}
+
+# DESIGN
+# Sizes follow cells/thz_ota.sp, cells/thz_cmfb.sp, cells/thz_pseudo_resistor.sp
+# and cells/thz_amplifier.sp. Widths are per finger.
+
+set rows {
+    {sinks n vss {
+        {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
+        {XMSTP/XMSTN sg13_lv_nmos 2 4 4 {foldp vcmc vss/foldn vcmc vss}}
+        {XMFP/XMFN sg13_lv_nmos 2.12 4 10 {foldp vbn vss/foldn vbn vss}}
+        {XMKP/XMKN sg13_lv_nmos 2 2 6 {drivep vbnc foldp/driven vbnc foldn}}
+        {XMRP/XMRN sg13_lv_nmos 4 0.13 1 {outn rst gatep/outp rst gaten}}
+    }}
+    {sources p vdda {
+        {XMT sg13_lv_pmos 2 1 16 {tail vbp vdda}}
+        {XMSP/XMSN sg13_lv_pmos 2 1 6 {srcp vbp vdda/srcn vbp vdda}}
+        {XMCP/XMCN sg13_lv_pmos 2 0.5 6 {drivep vbpc srcp/driven vbpc srcn}}
+        {XMTA/XMTB sg13_lv_pmos 2 1 4 {taila vbp vdda/tailb vbp vdda}}
+    }}
+    {pair p tail {}}
+    {cmfb p {taila tailb} {
+        {XMAO/XMBO sg13_lv_pmos 2 1 4 {vss outp taila/vss outn tailb}}
+        {XMAR/XMBR sg13_lv_pmos 2 1 4 {vcmc vcm taila/vcmc vcm tailb}}
+    }}
+    {pseudo p vcm {
+        {XRP1/XRN1 sg13_lv_pmos 0.5 8 1 {gatep vpr midp/gaten vpr midn}}
+        {XRP2/XRN2 sg13_lv_pmos 0.5 8 1 {midp vpr outn/midn vpr outp}}
+    }}
+}
+
+set pair_pattern DABBAABBAABBAABBAABBAD
+set pair_units {
+    A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
+    B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
+    D {sg13_lv_pmos 7 1 2 {tail tail tail}}
+}
+
+# ROW GEOMETRY
+# Row r has its tap strip at its bottom, the devices 1.2 um above it, and its
+# channel of metal3 tracks above the tallest device.
+
+proc row_entries {row} {
+    global pair_units pair_pattern
+    lassign $row name kind bulk entries
+    if {$name ne "pair"} {return $entries}
+    set list {}
+    foreach letter [lsort -unique [split $pair_pattern ""]] {
+        lassign [dict get $pair_units $letter] type w l nf nets
+        lappend list [list $letter $type $w $l $nf $nets]
+    }
+    return $list
+}
+
+set channel_base {}
+set channel_nets {}
+set row_y {}
+set y 0.0
+set index 0
+foreach row $rows {
+    set height 0.0
+    set nets {}
+    foreach entry [row_entries $row] {
+        lassign $entry names type w l nf netsets
+        set height [expr {max($height, $w + 0.74)}]
+        foreach netset [split $netsets /] {
+            foreach net $netset {
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+        }
+    }
+    dict set row_y $index $y
+    set base [expr {$y + 1.2 + $height + 0.5}]
+    dict set channel_base $index $base
+    dict set channel_nets $index $nets
+    set y [expr {$base + 0.8*([llength $nets] + 1) + 0.6}]
+    incr index
+}
+set rows_top $y
+
+# ROWS
+set tracks {}
+set taps {}
+set index 0
+foreach row $rows {
+    lassign $row name kind bulks entries
+    set y [dict get $row_y $index]
+    if {$name eq "pair"} {
+        set placed [place_sequence $pair_pattern $pair_units [expr {$y + 1.2}]]
+    } else {
+        set placed [place_row $entries [expr {$y + 1.2}]]
+    }
+    set top $y
+    foreach item $placed {
+        lassign $item dev nets
+        foreach term {D G S} net $nets {hook $dev $term $net $index}
+        set top [expr {max($top, [dict get $dev y2])}]
+    }
+
+    # One well for each bulk net; a second one takes the right half of the row.
+    foreach bulk $bulks side [expr {[llength $bulks] == 1 ? "all" : "left right"}] {
+        set x1 1e9
+        set x2 -1e9
+        foreach item $placed {
+            set dev [lindex $item 0]
+            set cx [dict get $dev cx]
+            if {$side eq "left" && $cx > 0 || $side eq "right" && $cx < 0} continue
+            set x1 [expr {min($x1, [dict get $dev x1])}]
+            set x2 [expr {max($x2, [dict get $dev x2])}]
+        }
+        tap_strip $kind $bulk [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $y
+        if {$kind eq "p"} {
+            rect nwell [expr {$x1 - 0.8}] [expr {$y - 0.4}] [expr {$x2 + 0.8}] [expr {$top + 0.3}]
+        }
+    }
+    incr index
+}
+
+# SPINES
+# Nets that leave a channel run on vertical metal4 spines beside the rows, on
+# the side where most of their devices are.
+
+set ports {vdda vss inp inn outp outn drivep driven rst vcm vbp vbpc vbnc vbn vpr}
+
+proc build_spines {} {
+    global tracks taps ports spine_x
+    set net_channels {}
+    set net_sum {}
+    set xmin 1e9
+    set xmax -1e9
+    dict for {key xs} $tracks {
+        lassign $key channel net
+        dict lappend net_channels $net $channel
+        foreach x $xs {
+            dict lappend net_sum $net $x
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+        }
+    }
+    foreach tap $taps {
+        lassign $tap net x1 x2
+        dict lappend net_channels $net tap
+        set xmin [expr {min($xmin, $x1)}]
+        set xmax [expr {max($xmax, $x2)}]
+    }
+    set left [expr {$xmin - 2.0}]
+    set right [expr {$xmax + 2.0}]
+    set spine_x {}
+    foreach net [lsort [dict keys $net_channels]] {
+        set channels [lsort -unique [dict get $net_channels $net]]
+        if {[llength $channels] < 2 && [lsearch -exact $ports $net] < 0} continue
+        set mean 0.0
+        if {[dict exists $net_sum $net]} {
+            set xs [dict get $net_sum $net]
+            set mean [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}]
+        }
+        if {$mean < 0 || ($mean == 0 && [string index $net end] ne "n")} {
+            dict set spine_x $net $left
+            set left [expr {$left - 0.8}]
+        } else {
+            dict set spine_x $net $right
+            set right [expr {$right + 0.8}]
+        }
+    }
+}
+
+proc draw_wiring {} {
+    global tracks taps spine_x ports
+    set spans {}
+    dict for {key xs} $tracks {
+        lassign $key channel net
+        set y [track_y $channel $net]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            lappend xs $sx
+            via via3 $sx $y
+            dict lappend spans $net $y
+        }
+        hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    foreach tap $taps {
+        lassign $tap net x1 x2 y
+        set sx [dict get $spine_x $net]
+        hwire m1 $y [expr {min($x1, $sx)}] [expr {max($x2, $sx)}] 0.4
+        stack $sx $y 1 4
+        dict lappend spans $net $y
+    }
+    dict for {net sx} $spine_x {
+        set ys [dict get $spans $net]
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [expr {max([tcl::mathfunc::max {*}$ys], $y0 + 1.0)}]
+        vwire m4 $sx $y0 $y1
+        if {[lsearch -exact $ports $net] >= 0} {port_label $net m4 $sx $y1}
+    }
+}
+
+# CAPACITOR ARRAY
+# One 6.4 um cap_cmim unit on an 8 um pitch. The top plates face the OTA
+# inputs and the bottom plates the driven side. A is Cin on gatep, B Cin on
+# gaten, a and b the feedback units, D a dummy with its plates shorted and tied
+# to vss. Rows hold one top-plate net each and the pattern is point-symmetric
+# with A and B exchanged, so both pairs share one centroid. A ring of dummies
+# surrounds the array.
+
+set cap_pattern {
+    DDDDDDDDDDD
+    DBBBBDBBBBD
+    DAAAADAAAAD
+    DAAAADAAAAD
+    DBBBBbBBBBD
+    DAAAAaAAAAD
+    DBBBBDBBBBD
+    DBBBBDBBBBD
+    DAAAADAAAAD
+    DDDDDDDDDDD
+}
+set cap_nets {
+    A {gatep inp} B {gaten inn} a {gatep outn} b {gaten outp} D {vss vss}
+}
+
+proc cap_unit {name x y} {
+    box values [expr {$x - 3.8}] [expr {$y - 3.8}] [expr {$x - 3.8}] [expr {$y - 3.8}]
+    magic::gencell sg13g2::cap_cmim $name w 6.4 l 6.4
+}
+
+# Top plate down to metal4: a TopMetal1 tab, TopVia1 at least 1.17 um from the
+# MIM contact, and via4 under it.
+proc top_access {x y} {
+    rect m6 [expr {$x - 0.82}] [expr {$y + 2.9}] [expr {$x + 0.82}] [expr {$y + 5.3}]
+    via via5 $x [expr {$y + 4.5}] 0.62 0.62
+    rect m5 [expr {$x - 0.41}] [expr {$y + 4.09}] [expr {$x + 0.41}] [expr {$y + 4.91}]
+    via via4 $x [expr {$y + 4.5}]
+    return [list $x [expr {$y + 4.5}]]
+}
+
+# Bottom plate down to metal4: a metal5 tab, via4 kept 0.81 um from the MIM.
+proc bottom_access {x y} {
+    rect m5 [expr {$x - 0.3}] [expr {$y + 3.7}] [expr {$x + 0.3}] [expr {$y + 4.8}]
+    via via4 $x [expr {$y + 4.5}]
+    return [list $x [expr {$y + 4.5}]]
+}
+
+proc cap_hook {point net channel} {
+    global tracks risers
+    lassign $point x y
+    set yt [track_y $channel $net]
+    lappend risers [list $x $y $yt $net]
+    vwire m4 $x $y $yt
+    via via3 $x $yt
+    dict lappend tracks "$channel $net" $x
+}
+
+proc draw_array {first_channel y0} {
+    global cap_pattern cap_nets channel_base channel_nets
+    set rows [lreverse $cap_pattern]
+    set columns [string length [lindex $rows 0]]
+    set x0 [expr {-($columns - 1)*4.0}]
+
+    # channel geometry first: the nets of each row, in order
+    set y $y0
+    set channel $first_channel
+    foreach row $rows {
+        set nets {}
+        foreach letter [split $row ""] {
+            foreach net [dict get $cap_nets $letter] {
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+        }
+        dict set channel_base $channel [expr {$y + 7.6 + 0.9}]
+        dict set channel_nets $channel $nets
+        set y [expr {$y + 7.6 + 0.9 + 0.8*([llength $nets] + 1) + 1.7}]
+        incr channel
+    }
+
+    set y $y0
+    set channel $first_channel
+    foreach row $rows {
+        set yc [expr {$y + 3.8}]
+        set previous ""
+        for {set column 0} {$column < $columns} {incr column} {
+            set letter [string index $row $column]
+            set xc [expr {$x0 + 8.0*$column}]
+            cap_unit "C$channel.$column" $xc $yc
+            lassign [dict get $cap_nets $letter] top bottom
+            if {$letter eq "D"} {
+                set point [top_access $xc $yc]
+                rect m5 [expr {$xc - 0.41}] [expr {$yc + 3.7}] [expr {$xc + 0.41}] [expr {$yc + 4.5}]
+                cap_hook $point vss $channel
+                set previous ""
+                continue
+            }
+            lassign $previous ptop pbottom
+            if {$previous ne "" && $top eq $ptop} {
+                rect m6 [expr {$xc - 5.0}] [expr {$yc - 1.0}] [expr {$xc - 3.0}] [expr {$yc + 1.0}]
+            } else {
+                cap_hook [top_access $xc $yc] $top $channel
+            }
+            if {$previous ne "" && $bottom eq $pbottom} {
+                rect m5 [expr {$xc - 4.2}] [expr {$yc - 3.8}] [expr {$xc - 3.8}] [expr {$yc + 3.8}]
+            } else {
+                cap_hook [bottom_access [expr {$xc - 2.5}] $yc] $bottom $channel
+            }
+            set previous [list $top $bottom]
+        }
+        set y [expr {$y + 7.6 + 0.9 + 0.8*([llength [dict get $channel_nets $channel]] + 1) + 1.7}]
+        incr channel
+    }
+}
+
+# BUILD
+draw_array [llength $rows] [expr {$rows_top + 2.0}]
+build_spines
+draw_wiring
+
+# OUTPUT
+select top cell
+gds write thz_amplifier.gds
+quit -noprompt
