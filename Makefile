@@ -9,7 +9,7 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic layout test chain-am signoff clean
+.PHONY: all logic layout test chain-am crossed signoff clean
 
 all: logic layout
 
@@ -42,6 +42,22 @@ build/layout/thz_amplifier.gds: layout/thz_amplifier.tcl
 # TESTS AND SIGN-OFF
 test: logic
 	python3 -m pytest -q tests
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# recorded in doc/crossed_corners.md. A corner whose run fails leaves no figures,
+# which the report script refuses.
+CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ff_wcs ss_bcs
+CROSSED_BENCHES := detector_rf chain_ac chain_noise loop_dm loop_cm reset_release wakeup
+
+crossed: logic layout
+	for corner in $(CROSSED_CORNERS); do \
+		mkdir -p build/crossed/$$corner; \
+		signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossed/$$corner/run > build/crossed/$$corner/sim.log 2>&1; \
+	done
+	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed \
+		--benches "$(CROSSED_BENCHES)" -o doc/crossed_corners.md
 
 chain-am: logic
 	signoff sim signoff/pixel.toml chain_am --corner tt

@@ -1,0 +1,88 @@
+"""Writes doc/crossed_corners.md from the console logs of `make crossed`."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S*) ?\((.*)\) at (\w+)")
+FAILED = re.compile(r"(?i)^(SIGNOFF ERROR|error|traceback)")
+
+
+class LogError(Exception):
+    pass
+
+
+def read_log(path, corner):
+    """Bench figures and row verdicts that one `signoff sim` run printed for one corner."""
+    if not path.is_file():
+        raise LogError(f"{path}: no such file")
+    figures, rows = {}, []
+    for line in path.read_text(errors="replace").splitlines():
+        if FAILED.match(line):
+            raise LogError(f"{path}: {line}")
+        found = FIGURES.match(line)
+        if found and found[2] == corner:
+            figures[found[1]] = [pair.split("=", 1) for pair in found[3].split(", ")]
+            continue
+        found = ROW.match(line)
+        if found and found[6] == corner:
+            rows.append({"row": found[1], "verdict": found[2], "value": found[3], "unit": found[4], "limit": found[5]})
+    if not figures:
+        raise LogError(f"{path}: no figures printed for {corner}")
+    return figures, rows
+
+
+def write(folder, corners, benches, output):
+    lines = [
+        "# Crossed corners",
+        "",
+        "These runs cross the specification's ranges beyond the three signed-off corners. Each block's",
+        "shortest bench ran once at each crossing, on the netlists that `signoff/pixel.toml` names. The",
+        "file is written by `scripts/crossed_corners.py` from the logs of `make crossed`; do not edit it.",
+        "",
+        "| Corner | Process | Supply | Temperature | Resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for name, corner in corners.items():
+        passives = f"{corner['res']} resistors, {corner['cap']} capacitors"
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
+    for name in corners:
+        figures, rows = read_log(folder / name / "sim.log", name)
+        missing = [bench for bench in benches if bench not in figures]
+        if missing:
+            raise LogError(f"{name}: no figures from {', '.join(missing)}")
+        lines += ["", f"## {name}", "", f"Run: `signoff sim benches/crossed_corners.toml {' '.join(benches)} --corner {name} --samples 0`.", ""]
+        if rows:
+            lines += ["| Row | Verdict | Figure | Limit |", "|---|---|---|---|"]
+            lines += [f"| {row['row']} | {row['verdict']} | {row['value']} {row['unit']} | {row['limit']} |" for row in rows]
+            lines.append("")
+        lines += ["| Bench | Figures |", "|---|---|"]
+        for bench in benches:
+            lines.append(f"| {bench} | {', '.join(f'{key} = {value}' for key, value in figures[bench])} |")
+    output.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("config", type=Path, help="the configuration that adds the crossed corners")
+    parser.add_argument("folder", type=Path, help="build/crossed, with one sim.log a corner")
+    parser.add_argument("--benches", required=True)
+    parser.add_argument("-o", "--output", type=Path, required=True)
+    args = parser.parse_args()
+    try:
+        corners = {corner["name"]: corner for corner in tomllib.loads(args.config.read_text())["corner"]}
+        write(args.folder, corners, args.benches.split(), args.output)
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"crossed_corners: {args.config}: {error}", file=sys.stderr)
+        return 1
+    except LogError as error:
+        print(f"crossed_corners: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
