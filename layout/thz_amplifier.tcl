@@ -164,16 +164,22 @@ proc place_row {entries y} {
         lassign $entry names type w l nf nets
         lassign [mos_size $type $w $l $nf] width
         set halves [split $names /]
+        # short gates jog their source and drain risers outward
+        set gap [expr {$l < 0.5 ? 2.4 : 1.0}]
         set netsets [split $nets /]
         if {[llength $halves] == 1} {
             set dev [mos $names $type $w $l $nf [expr {-$width/2.0}] $y]
             lappend placed [list $dev [lindex $netsets 0]]
             set cursor [expr {$width/2.0 + 0.5}]
         } else {
+            set cursor [expr {$cursor + $gap - 1.0}]
             set left [mos [lindex $halves 0] $type $w $l $nf [expr {-$cursor - $width}] $y]
-            set right [mos [lindex $halves 1] $type $w $l $nf $cursor $y]
-            lappend placed [list $left [lindex $netsets 0]] [list $right [lindex $netsets 1]]
-            set cursor [expr {$cursor + $width + 1.0}]
+            lappend placed [list $left [lindex $netsets 0]]
+            if {[lindex $halves 1] ne "-"} {
+                set right [mos [lindex $halves 1] $type $w $l $nf $cursor $y]
+                lappend placed [list $right [lindex $netsets 1]]
+            }
+            set cursor [expr {$cursor + $width + $gap}]
         }
     }
     return $placed
@@ -218,18 +224,26 @@ proc tap_strip {kind net x1 x2 y} {
 # and cells/thz_amplifier.sp. Widths are per finger.
 
 set rows {
-    {sinks n vss {
+    {cascodes n vss {
         {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
         {XMSTP/XMSTN sg13_lv_nmos 2 4 4 {foldp vcmc vss/foldn vcmc vss}}
-        {XMFP/XMFN sg13_lv_nmos 2.12 4 10 {foldp vbn vss/foldn vbn vss}}
-        {XMKP/XMKN sg13_lv_nmos 2 2 6 {drivep vbnc foldp/driven vbnc foldn}}
-        {XMRP/XMRN sg13_lv_nmos 4 0.13 1 {outn rst gatep/outp rst gaten}}
+        {XMKP/XMKN sg13_lv_nmos 4 4 6 {drivep vbnc foldp/driven vbnc foldn}}
+        {XMRP/XMRN sg13_lv_nmos 2 0.13 1 {gatep rst outn/gaten rst outp}}
+        {XMIN/- sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
+    }}
+    {sinks n vss {
+        {XMFP/XMFN sg13_lv_nmos 2.12 4 20 {foldp vbn sfp/foldn vbn sfn}}
+    }}
+    {sinks_lower n vss {
+        {XMFP2/XMFN2 sg13_lv_nmos 2.12 4 20 {sfp vbn vss/sfn vbn vss}}
     }}
     {sources p vdda {
         {XMT sg13_lv_pmos 2 1 16 {tail vbp vdda}}
         {XMSP/XMSN sg13_lv_pmos 2 1 6 {srcp vbp vdda/srcn vbp vdda}}
         {XMCP/XMCN sg13_lv_pmos 2 0.5 6 {drivep vbpc srcp/driven vbpc srcn}}
         {XMTA/XMTB sg13_lv_pmos 2 1 4 {taila vbp vdda/tailb vbp vdda}}
+        {XMQP/XMQN sg13_lv_pmos 2 0.13 1 {gatep rstb outn/gaten rstb outp}}
+        {XMIP/- sg13_lv_pmos 2 0.13 1 {rstb rst vdda}}
     }}
     {pair p tail {}}
     {cmfb p {taila tailb} {
@@ -418,12 +432,12 @@ proc draw_wiring {} {
 set cap_pattern {
     DDDDDDDDDDD
     DBBBBDBBBBD
-    DAAAADAAAAD
+    DAAAAAAAAAD
     DAAAADAAAAD
     DBBBBbBBBBD
     DAAAAaAAAAD
     DBBBBDBBBBD
-    DBBBBDBBBBD
+    DBBBBBBBBBD
     DAAAADAAAAD
     DDDDDDDDDDD
 }
