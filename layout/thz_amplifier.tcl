@@ -185,9 +185,10 @@ proc place_row {entries y} {
     return $placed
 }
 
-# Input pair: units of two fingers in a common-centroid sequence with a dummy
-# at each end. Units are placed left to right, centred on the core's axis.
-proc place_sequence {pattern units y} {
+# Matched pairs: units placed left to right in a common-centroid sequence
+# with a dummy at each end, centred on the core's axis. The row's entry is
+# {sequence PATTERN {LETTER {type w l fingers nets} ...}}.
+proc place_sequence {row pattern units y} {
     set count [string length $pattern]
     lassign [dict get $units D] type w l nf
     lassign [mos_size $type $w $l $nf] width
@@ -196,7 +197,7 @@ proc place_sequence {pattern units y} {
     set index 0
     foreach letter [split $pattern ""] {
         lassign [dict get $units $letter] type w l nf nets
-        lappend placed [list [mos "XPAIR$index$letter" $type $w $l $nf $x $y] $nets]
+        lappend placed [list [mos "X$row$index$letter" $type $w $l $nf $x $y] $nets]
         set x [expr {$x + $width + 0.5}]
         incr index
     }
@@ -223,6 +224,8 @@ proc tap_strip {kind net x1 x2 y} {
 # Sizes follow cells/thz_ota.sp, cells/thz_cmfb.sp, cells/thz_pseudo_resistor.sp
 # and cells/thz_amplifier.sp. Widths are per finger.
 
+# The folding sinks (XMFP, XMFP2 and their partners, 20 fingers each) and the
+# input pair (XMIP, XMIN, 20 fingers each) are split into two-finger units.
 set rows {
     {cascodes n vss {
         {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
@@ -231,12 +234,16 @@ set rows {
         {XMRP/XMRN sg13_lv_nmos 2 0.13 1 {gatep rst outn/gaten rst outp}}
         {XMIN/- sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
     }}
-    {sinks n vss {
-        {XMFP/XMFN sg13_lv_nmos 2.12 4 20 {foldp vbn sfp/foldn vbn sfn}}
-    }}
-    {sinks_lower n vss {
-        {XMFP2/XMFN2 sg13_lv_nmos 2.12 4 20 {sfp vbn vss/sfn vbn vss}}
-    }}
+    {sinks n vss {sequence DABBAABBAABBAABBAABBAD {
+        A {sg13_lv_nmos 2.12 4 2 {foldp vbn sfp}}
+        B {sg13_lv_nmos 2.12 4 2 {foldn vbn sfn}}
+        D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
+    }}}
+    {sinks_lower n vss {sequence DABBAABBAABBAABBAABBAD {
+        A {sg13_lv_nmos 2.12 4 2 {sfp vbn vss}}
+        B {sg13_lv_nmos 2.12 4 2 {sfn vbn vss}}
+        D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
+    }}}
     {sources p vdda {
         {XMT sg13_lv_pmos 2 1 16 {tail vbp vdda}}
         {XMSP/XMSN sg13_lv_pmos 2 1 6 {srcp vbp vdda/srcn vbp vdda}}
@@ -245,7 +252,11 @@ set rows {
         {XMQP/XMQN sg13_lv_pmos 2 0.13 1 {gatep rstb outn/gaten rstb outp}}
         {XMIP/- sg13_lv_pmos 2 0.13 1 {rstb rst vdda}}
     }}
-    {pair p tail {}}
+    {pair p tail {sequence DABBAABBAABBAABBAABBAD {
+        A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
+        B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
+        D {sg13_lv_pmos 7 1 2 {tail tail tail}}
+    }}}
     {cmfb p {taila tailb} {
         {XMAO/XMBO sg13_lv_pmos 2 1 4 {vss outp taila/vss outn tailb}}
         {XMAR/XMBR sg13_lv_pmos 2 1 4 {vcmc vcm taila/vcmc vcm tailb}}
@@ -256,24 +267,16 @@ set rows {
     }}
 }
 
-set pair_pattern DABBAABBAABBAABBAABBAD
-set pair_units {
-    A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
-    B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
-    D {sg13_lv_pmos 7 1 2 {tail tail tail}}
-}
-
 # ROW GEOMETRY
 # Row r has its tap strip at its bottom, the devices 1.2 um above it, and its
 # channel of metal3 tracks above the tallest device.
 
 proc row_entries {row} {
-    global pair_units pair_pattern
     lassign $row name kind bulk entries
-    if {$name ne "pair"} {return $entries}
+    if {[lindex $entries 0] ne "sequence"} {return $entries}
     set list {}
-    foreach letter [lsort -unique [split $pair_pattern ""]] {
-        lassign [dict get $pair_units $letter] type w l nf nets
+    dict for {letter unit} [lindex $entries 2] {
+        lassign $unit type w l nf nets
         lappend list [list $letter $type $w $l $nf $nets]
     }
     return $list
@@ -312,8 +315,8 @@ set index 0
 foreach row $rows {
     lassign $row name kind bulks entries
     set y [dict get $row_y $index]
-    if {$name eq "pair"} {
-        set placed [place_sequence $pair_pattern $pair_units [expr {$y + 1.2}]]
+    if {[lindex $entries 0] eq "sequence"} {
+        set placed [place_sequence $index [lindex $entries 1] [lindex $entries 2] [expr {$y + 1.2}]]
     } else {
         set placed [place_row $entries [expr {$y + 1.2}]]
     }
