@@ -50,7 +50,8 @@ proc port_label {name layer x y} {
 # DEVICES
 # Kit MOS cells with all gates joined on metal1. Each finger's source or drain is
 # a metal2 stripe; stripe k sits at (k - nf/2) pitches from the centre, even k
-# being drains. Every device has an even finger count, so it is mirror-symmetric.
+# being drains. A mirrored device takes its terminals from the other end, so a
+# pair's wiring is the mirror image of itself about the core's axis.
 
 proc mos_size {type w l nf} {
     set edge [expr {[string match *pmos $type] ? 0.92 : 0.30}]
@@ -80,7 +81,7 @@ proc mos {name type w l nf x y} {
         lappend stripes [expr {$cx + ($k - $nf/2.0)*$pitch}]
     }
     return [dict create type $type w $w l $l nf $nf x1 $x1 y1 $y1 x2 $x2 y2 $y2 cx $cx cy $cy \
-        stripes $stripes gx [expr {$cx + (0.5 - $nf/2.0)*$pitch}] gy [expr {$cy + $w/2.0 + 0.67}]]
+        stripes $stripes pitch $pitch gy [expr {$cy + $w/2.0 + 0.67}] mirrored 0]
 }
 
 # TERMINALS
@@ -90,24 +91,20 @@ proc mos {name type w l nf x y} {
 # above the centre line and drains below it. Short-gate devices jog their
 # source and drain outward, because three risers do not fit in one pitch.
 
-set risers {}
-
 proc access {dev term} {
     dict with dev {}
-    set pitch [expr {$l + 0.38}]
+    set end [expr {$mirrored ? -1 : 1}]
     if {$term eq "G"} {
-        rect m1 [expr {$gx - 0.15}] [expr {$cy + $w/2.0 + 0.12}] [expr {$gx + 0.15}] [expr {$gy + 0.25}]
-        stack $gx $gy 1 4
-        return [list $gx $gy]
+        set x [expr {$cx - $end*($nf/2.0 - 0.5)*$pitch}]
+        rect m1 [expr {$x - 0.15}] [expr {$cy + $w/2.0 + 0.12}] [expr {$x + 0.15}] [expr {$gy + 0.25}]
+        stack $x $gy 1 4
+        return [list $x $gy]
     }
-    set first [expr {$term eq "D" ? 0 : 1}]
     set picked {}
-    for {set k $first} {$k <= $nf} {incr k 2} {lappend picked [lindex $stripes $k]}
-    if {$nf == 1} {
-        set y $cy
-    } else {
-        set y [expr {$term eq "D" ? $cy - $w/4.0 : $cy + $w/4.0}]
+    for {set k [expr {$term eq "D" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+        lappend picked [lindex $stripes [expr {$mirrored ? $nf - $k : $k}]]
     }
+    set y [expr {$nf == 1 ? $cy : ($term eq "D" ? $cy - $w/4.0 : $cy + $w/4.0)}]
     foreach x $picked {
         via via2 $x $y
         if {$w < 1.0} {rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]}
@@ -119,28 +116,48 @@ proc access {dev term} {
         rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
     if {$pitch < 0.82} {
-        set jog [expr {$term eq "D" ? $x - 0.6 : $x + 0.6}]
-        hwire m3 $y $x $jog 0.5
-        set x $jog
+        set outward [expr {($term eq "D" ? -0.6 : 0.6)*$end}]
+        hwire m3 $y $x [expr {$x + $outward}] 0.5
+        set x [expr {$x + $outward}]
     }
     via via3 $x $y
     return [list $x $y]
 }
 
-# Channel tracks: channel c lies above row c; its nets are given in order.
-proc track_y {channel net} {
-    global channel_base channel_nets
-    set index [lsearch -exact [dict get $channel_nets $channel] $net]
-    if {$index < 0} {error "net $net has no track in channel $channel"}
-    return [expr {[dict get $channel_base $channel] + 0.8 + 0.8*$index}]
+# CHANNELS
+# Channel c lies above row c. Its tracks are listed from the bottom; a track
+# "a|b" carries net a on the left half of the core and its mirror net b on the
+# right half, so both see the same neighbours.
+
+set risers {}
+set tracks {}
+
+proc track_index {channel net} {
+    global channel_tracks
+    set index 0
+    foreach entry [dict get $channel_tracks $channel] {
+        set halves [split $entry |]
+        set side [lsearch -exact $halves $net]
+        if {$side >= 0} {return [list $index [expr {[llength $halves] == 1 ? "full" : ($side ? "right" : "left")}]]}
+        incr index
+    }
+    error "net $net has no track in channel $channel"
 }
 
-proc hook {dev term net channel} {
+proc track_y {channel net} {
+    global channel_base
+    return [expr {[dict get $channel_base $channel] + 0.8 + 0.8*[lindex [track_index $channel $net] 0]}]
+}
+
+proc riser {net x y channel} {
     global risers tracks
-    lassign [access $dev $term] x y
+    lassign [track_index $channel $net] index side
+    if {$side eq "left" && $x > 0 || $side eq "right" && $x < 0} {
+        error "$net reaches its half track in channel $channel from the wrong side"
+    }
     set yt [track_y $channel $net]
-    foreach r $risers {
-        lassign $r rx ry0 ry1 rnet
+    foreach other $risers {
+        lassign $other rx ry0 ry1 rnet
         if {$rnet ne $net && abs($rx - $x) < 0.41 && $y < $ry1 + 0.4 && $yt > $ry0 - 0.4} {
             error "riser of $net at $x collides with $rnet"
         }
@@ -151,12 +168,16 @@ proc hook {dev term net channel} {
     dict lappend tracks "$channel $net" $x
 }
 
+proc hook {dev term net channel} {
+    lassign [access $dev $term] x y
+    riser $net $x $y $channel
+}
+
 # ROWS
 # A row is a list of devices placed outward from the centre line: a centre
 # device, or a mirrored pair whose right half takes the nets after the bar.
 # Each entry: names, type, w (per finger), l, fingers, D G S nets.
 
-# Place the devices of one row with their bottoms at y; return their terminals.
 proc place_row {entries y} {
     set cursor 1.5
     set placed {}
@@ -164,23 +185,21 @@ proc place_row {entries y} {
         lassign $entry names type w l nf nets
         lassign [mos_size $type $w $l $nf] width
         set halves [split $names /]
-        # short gates jog their source and drain risers outward
-        set gap [expr {$l < 0.5 ? 2.4 : 1.0}]
         set netsets [split $nets /]
         if {[llength $halves] == 1} {
             set dev [mos $names $type $w $l $nf [expr {-$width/2.0}] $y]
             lappend placed [list $dev [lindex $netsets 0]]
             set cursor [expr {$width/2.0 + 0.5}]
-        } else {
-            set cursor [expr {$cursor + $gap - 1.0}]
-            set left [mos [lindex $halves 0] $type $w $l $nf [expr {-$cursor - $width}] $y]
-            lappend placed [list $left [lindex $netsets 0]]
-            if {[lindex $halves 1] ne "-"} {
-                set right [mos [lindex $halves 1] $type $w $l $nf $cursor $y]
-                lappend placed [list $right [lindex $netsets 1]]
-            }
-            set cursor [expr {$cursor + $width + $gap}]
+            continue
         }
+        # short gates jog their source and drain risers outward
+        set gap [expr {$l < 0.5 ? 2.4 : 1.0}]
+        set cursor [expr {$cursor + $gap - 1.0}]
+        set left [mos [lindex $halves 0] $type $w $l $nf [expr {-$cursor - $width}] $y]
+        set right [mos [lindex $halves 1] $type $w $l $nf $cursor $y]
+        dict set right mirrored 1
+        lappend placed [list $left [lindex $netsets 0]] [list $right [lindex $netsets 1]]
+        set cursor [expr {$cursor + $width + $gap}]
     }
     return $placed
 }
@@ -222,57 +241,72 @@ proc tap_strip {kind net x1 x2 y} {
 
 # DESIGN
 # Sizes follow cells/thz_ota.sp, cells/thz_cmfb.sp, cells/thz_pseudo_resistor.sp
-# and cells/thz_amplifier.sp. Widths are per finger.
+# and cells/thz_amplifier.sp; widths are per finger. The left half of the core
+# carries the gatep side (gatep, foldn, driven, outn) and the right half its
+# mirror. The folding sinks (XMFP, XMFP2 and partners, 20 fingers each) and the
+# input pair (20 fingers each) are split into interdigitated two-finger units.
+# Each row lists its devices, then its channel's tracks from the bottom.
 
-# The folding sinks (XMFP, XMFP2 and their partners, 20 fingers each) and the
-# input pair (XMIP, XMIN, 20 fingers each) are split into two-finger units.
 set rows {
+    {reset_n n vss {
+        {XMIN sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
+        {XMRP/XMRN sg13_lv_nmos 2 0.13 1 {gatep rst outn/gaten rst outp}}
+    } {gatep|gaten outn|outp vss rst rstb}}
+    {reset_p p vdda {
+        {XMIP sg13_lv_pmos 2 0.13 1 {rstb rst vdda}}
+        {XMQP/XMQN sg13_lv_pmos 2 0.13 1 {gatep rstb outn/gaten rstb outp}}
+    } {gatep|gaten outn|outp vdda rst rstb}}
     {cascodes n vss {
         {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
-        {XMSTP/XMSTN sg13_lv_nmos 2 4 4 {foldp vcmc vss/foldn vcmc vss}}
-        {XMKP/XMKN sg13_lv_nmos 4 4 6 {drivep vbnc foldp/driven vbnc foldn}}
-        {XMRP/XMRN sg13_lv_nmos 2 0.13 1 {gatep rst outn/gaten rst outp}}
-        {XMIN/- sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
-    }}
+        {XMSTN/XMSTP sg13_lv_nmos 2 4 4 {foldn vcmc vss/foldp vcmc vss}}
+        {XMKN/XMKP sg13_lv_nmos 4 4 6 {driven vbnc foldn/drivep vbnc foldp}}
+    } {vss vcmc foldn|foldp vbnc driven|drivep}}
     {sinks n vss {sequence DABBAABBAABBAABBAABBAD {
-        A {sg13_lv_nmos 2.12 4 2 {foldp vbn sfp}}
-        B {sg13_lv_nmos 2.12 4 2 {foldn vbn sfn}}
+        A {sg13_lv_nmos 2.12 4 2 {foldn vbn sfn}}
+        B {sg13_lv_nmos 2.12 4 2 {foldp vbn sfp}}
         D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
-    }}}
+    }} {vss foldn sfn vbn sfp foldp vss}}
     {sinks_lower n vss {sequence DABBAABBAABBAABBAABBAD {
-        A {sg13_lv_nmos 2.12 4 2 {sfp vbn vss}}
-        B {sg13_lv_nmos 2.12 4 2 {sfn vbn vss}}
+        A {sg13_lv_nmos 2.12 4 2 {sfn vbn vss}}
+        B {sg13_lv_nmos 2.12 4 2 {sfp vbn vss}}
         D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
-    }}}
+    }} {vss sfn vbn sfp vss}}
     {sources p vdda {
         {XMT sg13_lv_pmos 2 1 16 {tail vbp vdda}}
-        {XMSP/XMSN sg13_lv_pmos 2 1 6 {srcp vbp vdda/srcn vbp vdda}}
-        {XMCP/XMCN sg13_lv_pmos 2 0.5 6 {drivep vbpc srcp/driven vbpc srcn}}
-        {XMTA/XMTB sg13_lv_pmos 2 1 4 {taila vbp vdda/tailb vbp vdda}}
-        {XMQP/XMQN sg13_lv_pmos 2 0.13 1 {gatep rstb outn/gaten rstb outp}}
-        {XMIP/- sg13_lv_pmos 2 0.13 1 {rstb rst vdda}}
-    }}
+        {XMSN/XMSP sg13_lv_pmos 2 1 6 {srcn vbp vdda/srcp vbp vdda}}
+        {XMCN/XMCP sg13_lv_pmos 2 0.5 6 {driven vbpc srcn/drivep vbpc srcp}}
+        {XMTB/XMTA sg13_lv_pmos 2 1 4 {tailb vbp vdda/taila vbp vdda}}
+    } {vdda vbp tail srcn|srcp vbpc driven|drivep tailb|taila}}
     {pair p tail {sequence DABBAABBAABBAABBAABBAD {
         A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
         B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
         D {sg13_lv_pmos 7 1 2 {tail tail tail}}
-    }}}
-    {cmfb p {taila tailb} {
-        {XMAO/XMBO sg13_lv_pmos 2 1 4 {vss outp taila/vss outn tailb}}
-        {XMAR/XMBR sg13_lv_pmos 2 1 4 {vcmc vcm taila/vcmc vcm tailb}}
-    }}
+    }} {foldn gatep tail gaten foldp}}
+    {cmfb p {tailb taila} {
+        {XMBO/XMAO sg13_lv_pmos 2 1 4 {vss outn tailb/vss outp taila}}
+        {XMBR/XMAR sg13_lv_pmos 2 1 4 {vcmc vcm tailb/vcmc vcm taila}}
+    } {vss tailb|taila outn|outp vcm vcmc}}
     {pseudo p vcm {
         {XRP1/XRN1 sg13_lv_pmos 0.5 8 1 {gatep vpr midp/gaten vpr midn}}
         {XRP2/XRN2 sg13_lv_pmos 0.5 8 1 {midp vpr outn/midn vpr outp}}
-    }}
+    } {midp|midn gatep|gaten vpr outn|outp}}
 }
+
+# Spine slots, from the core outward. "a|b" puts a on the left and b on the
+# right, a lone net gets a spine on each side, and "<" or ">" keeps it to one.
+# The gate spines sit between the two supplies, and the reset lines outermost.
+set spines {
+    vss gatep|gaten vdda outn|outp driven|drivep foldn|foldp sfn|sfp inp|inn
+    tailb|taila tail< vcmc> vbn< vbnc> vbp< vbpc> vcm< vpr> rst rstb
+}
+
+set ports {vdda vss inp inn outp outn drivep driven rst vcm vbp vbpc vbnc vbn vpr}
 
 # ROW GEOMETRY
 # Row r has its tap strip at its bottom, the devices 1.2 um above it, and its
 # channel of metal3 tracks above the tallest device.
 
-proc row_entries {row} {
-    lassign $row name kind bulk entries
+proc row_entries {entries} {
     if {[lindex $entries 0] ne "sequence"} {return $entries}
     set list {}
     dict for {letter unit} [lindex $entries 2] {
@@ -283,33 +317,26 @@ proc row_entries {row} {
 }
 
 set channel_base {}
-set channel_nets {}
+set channel_tracks {}
 set row_y {}
 set y 0.0
 set index 0
 foreach row $rows {
+    lassign $row name kind bulks entries channel
     set height 0.0
-    set nets {}
-    foreach entry [row_entries $row] {
-        lassign $entry names type w l nf netsets
-        set height [expr {max($height, $w + 0.74)}]
-        foreach netset [split $netsets /] {
-            foreach net $netset {
-                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-            }
-        }
+    foreach entry [row_entries $entries] {
+        set height [expr {max($height, [lindex $entry 2] + 0.74)}]
     }
     dict set row_y $index $y
     set base [expr {$y + 1.2 + $height + 0.5}]
     dict set channel_base $index $base
-    dict set channel_nets $index $nets
-    set y [expr {$base + 0.8*([llength $nets] + 1) + 0.6}]
+    dict set channel_tracks $index $channel
+    set y [expr {$base + 0.8*([llength $channel] + 1) + 0.6}]
     incr index
 }
 set rows_top $y
 
 # ROWS
-set tracks {}
 set taps {}
 set index 0
 foreach row $rows {
@@ -346,81 +373,79 @@ foreach row $rows {
     incr index
 }
 
-# SPINES
-# Nets that leave a channel run on vertical metal4 spines beside the rows, on
-# the side where most of their devices are.
+# SPINES AND TRACKS
+# Spines are vertical metal4 beside the rows and the array, at slots that are
+# the same distance from the axis on both sides.
 
-set ports {vdda vss inp inn outp outn drivep driven rst vcm vbp vbpc vbnc vbn vpr}
-
-proc build_spines {} {
-    global tracks taps ports spine_x
-    set net_channels {}
-    set net_sum {}
-    set xmin 1e9
-    set xmax -1e9
+proc place_spines {} {
+    global spines spine_x tracks taps
+    set half 0.0
     dict for {key xs} $tracks {
-        lassign $key channel net
-        dict lappend net_channels $net $channel
-        foreach x $xs {
-            dict lappend net_sum $net $x
-            set xmin [expr {min($xmin, $x)}]
-            set xmax [expr {max($xmax, $x)}]
-        }
+        foreach x $xs {set half [expr {max($half, abs($x))}]}
     }
     foreach tap $taps {
         lassign $tap net x1 x2
-        dict lappend net_channels $net tap
-        set xmin [expr {min($xmin, $x1)}]
-        set xmax [expr {max($xmax, $x2)}]
+        set half [expr {max($half, abs($x1), abs($x2))}]
     }
-    set left [expr {$xmin - 2.0}]
-    set right [expr {$xmax + 2.0}]
     set spine_x {}
-    foreach net [lsort [dict keys $net_channels]] {
-        set channels [lsort -unique [dict get $net_channels $net]]
-        if {[llength $channels] < 2 && [lsearch -exact $ports $net] < 0} continue
-        set mean 0.0
-        if {[dict exists $net_sum $net]} {
-            set xs [dict get $net_sum $net]
-            set mean [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}]
-        }
-        if {$mean < 0 || ($mean == 0 && [string index $net end] ne "n")} {
-            dict set spine_x $net $left
-            set left [expr {$left - 0.8}]
+    set slot 0
+    foreach entry $spines {
+        set offset [expr {$half + 2.0 + 0.8*$slot}]
+        if {[string match *|* $entry]} {
+            lassign [split $entry |] left right
+            dict set spine_x $left [list [expr {-$offset}]]
+            dict set spine_x $right [list $offset]
+        } elseif {[string index $entry end] eq "<"} {
+            dict set spine_x [string range $entry 0 end-1] [list [expr {-$offset}]]
+        } elseif {[string index $entry end] eq ">"} {
+            dict set spine_x [string range $entry 0 end-1] [list $offset]
         } else {
-            dict set spine_x $net $right
-            set right [expr {$right + 0.8}]
+            dict set spine_x $entry [list [expr {-$offset}] $offset]
         }
+        incr slot
     }
 }
 
+# Each track runs from its risers to its net's spines. A listed track of a
+# supply with no risers is drawn anyway, from spine to spine, as a shield.
 proc draw_wiring {} {
-    global tracks taps spine_x ports
+    global tracks taps spine_x ports channel_tracks
     set spans {}
-    dict for {key xs} $tracks {
-        lassign $key channel net
-        set y [track_y $channel $net]
-        if {[dict exists $spine_x $net]} {
-            set sx [dict get $spine_x $net]
-            lappend xs $sx
-            via via3 $sx $y
-            dict lappend spans $net $y
+    dict for {channel entries} $channel_tracks {
+        foreach entry $entries {
+            foreach net [split $entry |] {
+                set xs {}
+                if {[dict exists $tracks "$channel $net"]} {set xs [dict get $tracks "$channel $net"]}
+                set y [track_y $channel $net]
+                if {[dict exists $spine_x $net]} {
+                    foreach sx [dict get $spine_x $net] {
+                        lappend xs $sx
+                        via via3 $sx $y
+                        dict lappend spans "$net $sx" $y
+                    }
+                }
+                if {[llength $xs] < 2} {error "track of $net in channel $channel leads nowhere"}
+                hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            }
         }
-        hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
     foreach tap $taps {
         lassign $tap net x1 x2 y
-        set sx [dict get $spine_x $net]
-        hwire m1 $y [expr {min($x1, $sx)}] [expr {max($x2, $sx)}] 0.4
-        stack $sx $y 1 4
-        dict lappend spans $net $y
+        set xs [list $x1 $x2 {*}[dict get $spine_x $net]]
+        hwire m1 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.4
+        foreach sx [dict get $spine_x $net] {
+            stack $sx $y 1 4
+            dict lappend spans "$net $sx" $y
+        }
     }
-    dict for {net sx} $spine_x {
-        set ys [dict get $spans $net]
+    dict for {key ys} $spans {
+        lassign $key net sx
         set y0 [tcl::mathfunc::min {*}$ys]
         set y1 [expr {max([tcl::mathfunc::max {*}$ys], $y0 + 1.0)}]
         vwire m4 $sx $y0 $y1
-        if {[lsearch -exact $ports $net] >= 0} {port_label $net m4 $sx $y1}
+        if {[lsearch -exact $ports $net] >= 0 && $sx == [lindex [dict get $spine_x $net] 0]} {
+            port_label $net m4 $sx $y1
+        }
     }
 }
 
@@ -470,18 +495,8 @@ proc bottom_access {x y} {
     return [list $x [expr {$y + 4.5}]]
 }
 
-proc cap_hook {point net channel} {
-    global tracks risers
-    lassign $point x y
-    set yt [track_y $channel $net]
-    lappend risers [list $x $y $yt $net]
-    vwire m4 $x $y $yt
-    via via3 $x $yt
-    dict lappend tracks "$channel $net" $x
-}
-
 proc draw_array {first_channel y0} {
-    global cap_pattern cap_nets channel_base channel_nets
+    global cap_pattern cap_nets channel_base channel_tracks
     set rows [lreverse $cap_pattern]
     set columns [string length [lindex $rows 0]]
     set x0 [expr {-($columns - 1)*4.0}]
@@ -490,14 +505,12 @@ proc draw_array {first_channel y0} {
     set y $y0
     set channel $first_channel
     foreach row $rows {
-        set nets {}
-        foreach letter [split $row ""] {
-            foreach net [dict get $cap_nets $letter] {
-                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-            }
-        }
+        set present [concat {*}[lmap letter [split $row ""] {dict get $cap_nets $letter}]]
+        set nets [lmap net {vss inp inn gatep gaten outn outp} {
+            expr {[lsearch -exact $present $net] >= 0 ? $net : [continue]}
+        }]
         dict set channel_base $channel [expr {$y + 7.6 + 0.9}]
-        dict set channel_nets $channel $nets
+        dict set channel_tracks $channel $nets
         set y [expr {$y + 7.6 + 0.9 + 0.8*([llength $nets] + 1) + 1.7}]
         incr channel
     }
@@ -515,7 +528,7 @@ proc draw_array {first_channel y0} {
             if {$letter eq "D"} {
                 set point [top_access $xc $yc]
                 rect m5 [expr {$xc - 0.41}] [expr {$yc + 3.7}] [expr {$xc + 0.41}] [expr {$yc + 4.5}]
-                cap_hook $point vss $channel
+                riser vss {*}$point $channel
                 set previous ""
                 continue
             }
@@ -523,23 +536,23 @@ proc draw_array {first_channel y0} {
             if {$previous ne "" && $top eq $ptop} {
                 rect m6 [expr {$xc - 5.0}] [expr {$yc - 1.0}] [expr {$xc - 3.0}] [expr {$yc + 1.0}]
             } else {
-                cap_hook [top_access $xc $yc] $top $channel
+                riser $top {*}[top_access $xc $yc] $channel
             }
             if {$previous ne "" && $bottom eq $pbottom} {
                 rect m5 [expr {$xc - 4.2}] [expr {$yc - 3.8}] [expr {$xc - 3.8}] [expr {$yc + 3.8}]
             } else {
-                cap_hook [bottom_access [expr {$xc - 2.5}] $yc] $bottom $channel
+                riser $bottom {*}[bottom_access [expr {$xc - 2.5}] $yc] $channel
             }
             set previous [list $top $bottom]
         }
-        set y [expr {$y + 7.6 + 0.9 + 0.8*([llength [dict get $channel_nets $channel]] + 1) + 1.7}]
+        set y [expr {$y + 7.6 + 0.9 + 0.8*([llength [dict get $channel_tracks $channel]] + 1) + 1.7}]
         incr channel
     }
 }
 
 # BUILD
 draw_array [llength $rows] [expr {$rows_top + 2.0}]
-build_spines
+place_spines
 draw_wiring
 
 # OUTPUT
