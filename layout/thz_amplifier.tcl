@@ -245,17 +245,20 @@ proc tap_strip {kind net x1 x2 y} {
 # carries the gatep side (gatep, foldn, driven, outn) and the right half its
 # mirror. The folding sinks (XMFP, XMFP2 and partners, 20 fingers each) and the
 # input pair (20 fingers each) are split into interdigitated two-finger units.
-# Each row lists its devices, then its channel's tracks from the bottom.
+# The inverter's 1 um NMOS is drawn as one finger, since two 0.5 um fingers
+# leave no room for separate source and drain straps.
+# Each row lists its devices, then its channel's tracks from the bottom. A gate
+# track never lies next to an output track, whose coupling would add to Cf.
 
 set rows {
     {reset_n n vss {
         {XMIN sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
-        {XMRP/XMRN sg13_lv_nmos 2 0.13 1 {gatep rst outn/gaten rst outp}}
-    } {gatep|gaten outn|outp vss rst rstb}}
+        {XMRP/XMRN sg13_lv_nmos 2 0.13 2 {gatep rst outn/gaten rst outp}}
+    } {gatep|gaten vss outn|outp rst rstb}}
     {reset_p p vdda {
-        {XMIP sg13_lv_pmos 2 0.13 1 {rstb rst vdda}}
-        {XMQP/XMQN sg13_lv_pmos 2 0.13 1 {gatep rstb outn/gaten rstb outp}}
-    } {gatep|gaten outn|outp vdda rst rstb}}
+        {XMIP sg13_lv_pmos 2 0.13 2 {rstb rst vdda}}
+        {XMQP/XMQN sg13_lv_pmos 2 0.13 2 {gatep rstb outn/gaten rstb outp}}
+    } {gatep|gaten vdda outn|outp rst rstb}}
     {cascodes n vss {
         {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
         {XMSTN/XMSTP sg13_lv_nmos 2 4 4 {foldn vcmc vss/foldp vcmc vss}}
@@ -506,7 +509,7 @@ proc draw_array {first_channel y0} {
     set channel $first_channel
     foreach row $rows {
         set present [concat {*}[lmap letter [split $row ""] {dict get $cap_nets $letter}]]
-        set nets [lmap net {vss inp inn gatep gaten outn outp} {
+        set nets [lmap net {inp inn gatep gaten vss outn outp} {
             expr {[lsearch -exact $present $net] >= 0 ? $net : [continue]}
         }]
         dict set channel_base $channel [expr {$y + 7.6 + 0.9}]
