@@ -245,18 +245,21 @@ proc tap_strip {kind net x1 x2 y} {
 # carries the gatep side (gatep, foldn, driven, outn) and the right half its
 # mirror. The folding sinks (XMFP, XMFP2 and partners, 20 fingers each) and the
 # input pair (20 fingers each) are split into interdigitated two-finger units.
-# The inverter's 1 um NMOS is drawn as one finger, since two 0.5 um fingers
-# leave no room for separate source and drain straps.
+# The pair's two rows swap A and B, so their common centroid is exact while
+# each row is the mirror image of itself with gatep and gaten exchanged.
+# The reset inverter is split into mirrored halves: a 0.1 fF difference in
+# rstb's coupling to gatep and gaten already moves the output by 1.5 mV at
+# release.
 # Each row lists its devices, then its channel's tracks from the bottom. A gate
 # track never lies next to an output track, whose coupling would add to Cf.
 
 set rows {
     {reset_n n vss {
-        {XMIN sg13_lv_nmos 1 0.13 1 {rstb rst vss}}
+        {XMIN1/XMIN2 sg13_lv_nmos 0.5 0.13 1 {rstb rst vss/rstb rst vss}}
         {XMRP/XMRN sg13_lv_nmos 2 0.13 2 {gatep rst outn/gaten rst outp}}
     } {gatep|gaten vss outn|outp rst rstb}}
     {reset_p p vdda {
-        {XMIP sg13_lv_pmos 2 0.13 2 {rstb rst vdda}}
+        {XMIP1/XMIP2 sg13_lv_pmos 2 0.13 1 {rstb rst vdda/rstb rst vdda}}
         {XMQP/XMQN sg13_lv_pmos 2 0.13 2 {gatep rstb outn/gaten rstb outp}}
     } {gatep|gaten vdda outn|outp rst rstb}}
     {cascodes n vss {
@@ -280,7 +283,12 @@ set rows {
         {XMCN/XMCP sg13_lv_pmos 2 0.5 6 {driven vbpc srcn/drivep vbpc srcp}}
         {XMTB/XMTA sg13_lv_pmos 2 1 4 {tailb vbp vdda/taila vbp vdda}}
     } {vdda vbp tail srcn|srcp vbpc driven|drivep tailb|taila}}
-    {pair p tail {sequence DABBAABBAABBAABBAABBAD {
+    {pair p tail {sequence DABBAABBAABD {
+        A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
+        B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
+        D {sg13_lv_pmos 7 1 2 {tail tail tail}}
+    }} {foldn gatep tail gaten foldp}}
+    {pair_upper p tail {sequence DBAABBAABBAD {
         A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
         B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
         D {sg13_lv_pmos 7 1 2 {tail tail tail}}
@@ -297,10 +305,12 @@ set rows {
 
 # Spine slots, from the core outward. "a|b" puts a on the left and b on the
 # right, a lone net gets a spine on each side, and "<" or ">" keeps it to one.
-# The gate spines sit between the two supplies, and the reset lines outermost.
+# A lone net's track then reaches across the whole core, so a gate track
+# beside it sees the same neighbour on both halves. The gate spines sit
+# between the two supplies, and the reset lines outermost.
 set spines {
     vss gatep|gaten vdda outn|outp driven|drivep foldn|foldp sfn|sfp inp|inn
-    tailb|taila tail< vcmc> vbn< vbnc> vbp< vbpc> vcm< vpr> rst rstb
+    tailb|taila tail vcmc vcm vpr vbn vbnc vbp vbpc rst rstb
 }
 
 set ports {vdda vss inp inn outp outn drivep driven rst vcm vbp vbpc vbnc vbn vpr}
@@ -518,12 +528,16 @@ proc draw_array {first_channel y0} {
         incr channel
     }
 
+    # A row on gaten is drawn as the mirror image of one on gatep, walking
+    # from the right and tapping to the right, so both sides see alike wiring.
     set y $y0
     set channel $first_channel
     foreach row $rows {
         set yc [expr {$y + 3.8}]
+        set side [expr {[string first A $row] < 0 && [string first B $row] >= 0 ? -1 : 1}]
         set previous ""
-        for {set column 0} {$column < $columns} {incr column} {
+        for {set step 0} {$step < $columns} {incr step} {
+            set column [expr {$side > 0 ? $step : $columns - 1 - $step}]
             set letter [string index $row $column]
             set xc [expr {$x0 + 8.0*$column}]
             cap_unit "C$channel.$column" $xc $yc
@@ -537,14 +551,16 @@ proc draw_array {first_channel y0} {
             }
             lassign $previous ptop pbottom
             if {$previous ne "" && $top eq $ptop} {
-                rect m6 [expr {$xc - 5.0}] [expr {$yc - 1.0}] [expr {$xc - 3.0}] [expr {$yc + 1.0}]
+                set edge [expr {$xc - 3.0*$side}]
+                rect m6 [expr {min($edge, $edge - 2.0*$side)}] [expr {$yc - 1.0}] [expr {max($edge, $edge - 2.0*$side)}] [expr {$yc + 1.0}]
             } else {
                 riser $top {*}[top_access $xc $yc] $channel
             }
             if {$previous ne "" && $bottom eq $pbottom} {
-                rect m5 [expr {$xc - 4.2}] [expr {$yc - 3.8}] [expr {$xc - 3.8}] [expr {$yc + 3.8}]
+                set edge [expr {$xc - 3.8*$side}]
+                rect m5 [expr {min($edge, $edge - 0.4*$side)}] [expr {$yc - 3.8}] [expr {max($edge, $edge - 0.4*$side)}] [expr {$yc + 3.8}]
             } else {
-                riser $bottom {*}[bottom_access [expr {$xc - 2.5}] $yc] $channel
+                riser $bottom {*}[bottom_access [expr {$xc - 2.5*$side}] $yc] $channel
             }
             set previous [list $top $bottom]
         }
