@@ -468,19 +468,20 @@ proc draw_wiring {} {
 # gaten, a and b the feedback units, D a dummy with its plates shorted and tied
 # to vss. Rows hold one top-plate net each and the pattern is point-symmetric
 # with A and B exchanged, so both pairs share one centroid. A ring of dummies
-# surrounds the array.
+# surrounds the array, and six inner dummies put the centroids of the 36 A and
+# 36 B units exactly on the array's centre.
 
 set cap_pattern {
-    DDDDDDDDDDD
-    DBBBBDBBBBD
-    DAAAAAAAAAD
-    DAAAADAAAAD
-    DBBBBbBBBBD
-    DAAAAaAAAAD
-    DBBBBDBBBBD
-    DBBBBBBBBBD
-    DAAAADAAAAD
-    DDDDDDDDDDD
+    DDDDDDDDDDDD
+    DBBBBDBBBBBD
+    DAAAAADAAAAD
+    DAAAADAAAAAD
+    DBBBBBbBBBBD
+    DAAAAaAAAAAD
+    DBBBBBDBBBBD
+    DBBBBDBBBBBD
+    DAAAAADAAAAD
+    DDDDDDDDDDDD
 }
 set cap_nets {
     A {gatep inp} B {gaten inn} a {gatep outn} b {gaten outp} D {vss vss}
