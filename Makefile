@@ -7,10 +7,11 @@ WAKE_PORTS      := clk pd en_seq rst_seq ready_seq clk_seq rstn_seq en rst ready
 SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic test chain-am signoff clean
+.PHONY: all logic layout test chain-am crossed signoff clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)
 
@@ -29,9 +30,34 @@ build/thz_sequencer.sp: build/thz_sequencer.v scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< --cells $(CELLS) --liberty $(LIBERTY) \
 		--power vddd_sw --ground vss --ports "$(SEQUENCER_PORTS)" -o $@
 
+# LAYOUT
+layout: build/layout/thz_amplifier.gds
+
+build/layout/thz_amplifier.gds: layout/thz_amplifier.tcl
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	! grep -B2 -A2 '^Error' build/layout/magic.log
+	test -s $@
+
 # TESTS AND SIGN-OFF
 test: logic
 	python3 -m pytest -q tests
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# recorded in doc/crossed_corners.md. A corner whose run fails leaves no figures,
+# which the report script refuses.
+CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ff_wcs ss_bcs
+CROSSED_BENCHES := detector_rf chain_ac chain_noise loop_dm loop_cm reset_release wakeup
+
+crossed: logic layout
+	for corner in $(CROSSED_CORNERS); do \
+		mkdir -p build/crossed/$$corner; \
+		signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossed/$$corner/run > build/crossed/$$corner/sim.log 2>&1; \
+	done
+	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed \
+		--benches "$(CROSSED_BENCHES)" -o doc/crossed_corners.md
 
 chain-am: logic
 	signoff sim signoff/pixel.toml chain_am --corner tt
