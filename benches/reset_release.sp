@@ -2,6 +2,8 @@ reset_release: differential output step when the reset switches open
 .include ../cells/thz_front_end.sp
 .include ../benches/bench_sources.sp
 .param tstep=20n
+.param cin=36*66.3f    ; 36 units of 6.4 um cap_cmim, carea 1.5 fF/um2 and cperi 0.19 fF/um
+.csparam cin={cin}
 
 * SUPPLY AND CONTROLS
 * rst comes from a logic output on vddd, so it has a 1 ns edge through the
@@ -24,9 +26,19 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-op
-let ron_kohm = 1e-3/(@n.xdut.xamp.xmrp.nsg13_lv_nmos[gds] + @n.xdut.xamp.xmqp.nsg13_lv_pmos[gds])
+
+* SWITCH RESISTANCE
+* With rst high, the 10 kHz current that det pushes through Cin leaves
+* gatep through the closed switches: Cf, Cp and the pseudo-resistor take
+* under 1% of it. The drop across the switches over that current is Ron.
+* The current is taken from the nominal Cin, so the figure holds to the
+* capacitor corner's tolerance.
+alter vsrc acmag=1
+ac lin 1 10k 10k
+let current = 2*pi*10k*cin*mag(v(xdut.det) - v(xdut.xamp.gatep))
+let ron_kohm = 1e-3*mag(v(xdut.xamp.gatep) - v(outn))/current
 echo "reset_ron_kohm = $&ron_kohm"
+alter vsrc acmag=0
 
 * RELEASE
 save outp outn rst

@@ -5,8 +5,8 @@
 .subckt thz_amplifier vdda vss inp inn drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr
 
 * INPUT AND FEEDBACK CAPACITORS
-XCIP inp gatep cap_cmim w=6.4u l=6.4u m=33                     ; 2.06 pF, 33 units for 30 dB after the OTA's finite gain
-XCIN inn gaten cap_cmim w=6.4u l=6.4u m=33                     ; matches XCIP
+XCIP gatep inp cap_cmim w=6.4u l=6.4u m=36                     ; 2.39 pF, 36 units for 30 dB with the drawn core's parasitics
+XCIN gaten inn cap_cmim w=6.4u l=6.4u m=36                     ; matches XCIP
 XCFP gatep outn cap_cmim w=6.4u l=6.4u m=1                     ; 62.5 fF unit
 XCFN gaten outp cap_cmim w=6.4u l=6.4u m=1                     ; matches XCFP
 
@@ -35,11 +35,4 @@ XMQN gaten rstb outp vdda sg13_lv_pmos w=4u l=0.13u ng=2       ; matches XMQP
 XOTA gatep gaten drivep driven vcmc vbp vbpc vbnc vbn vdda vss thz_ota
 XCMFB outp outn vcm vcmc vbp vdda vss thz_cmfb
 
-* WIRE ESTIMATES
-CWGP gatep vss 15f
-CWGN gaten vss 15f
-CWOP outp vss 10f
-CWON outn vss 10f
-CWR rst vss 3f
-CWRB rstb vss 3f
 .ends
