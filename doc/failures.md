@@ -29,3 +29,29 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **chain_am ran past its 30-minute limit.** A 0.5 ns cap on the time step over the whole 88 us run, with about 480 PSP devices, was too slow. Fix: the cap is 5 ns (as for the logic) and the truncation-error control resolves the carrier while it is on (about 68,000 time points in all at tt, 25 minutes). A detector-only check shows that these steps read the rectified voltage about 14% high against 0.1 ns steps; the detector-alone reference in the same run sees the same steps.
 - **The detector-alone reference read +30 uV where the pixel's detector gave about -370 uV.** The open det carries the carrier's second harmonic, and the table was written on a 5 ns grid, which aliased it. Fix: a 1 MOhm, 0.1 pF probe filter on the reference's det, which draws no DC current.
+
+## Closing corners and mismatch
+
+Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CORNER` on the schematic, with `--samples 10` where a mismatch spread is given, unless the entry says extracted.
+
+### Logic and power switch
+
+- **Power-down current after a wake cycle.** With the first cut's logic the wake-up bench, once it went through wake, ready and power-down again, read 729.6 nA at ff_hot (vddd 719.5 nA, 171 pC over 20 us). vddd_sw sagged slowly through mid-supply into the input inverters of the nor2b cells that synthesis had chosen for the isolation ANDs. Fix: kit and2 cells instantiated under SYNTHESIS, the switched signal on the input whose NMOS is in series with the one that awake cuts, and an NMOS on pd that empties vddd_sw in about 0.15 us. The reading is now 50.1 nA, the same as before the release.
+- **The slowest release phase was never simulated.** The and2 clock gate passed a shortened clock pulse when pd fell in the high phase, and the synchroniser caught it at every corner (ready at 16.00 us). Fix: an or2 gate holds clk_seq high in power-down, so a release never makes an edge and a release just after a rising edge is the slowest case (ready at 17.00 us). This supersedes the and2 clock gate of the first cut.
+- **Timestep stalls, cause not found.** Without chgtol the tt run stopped at 8.5 us on a falling clock edge, and with a 20 ns step cap at 31.0 us; each failure named the ibias pin node, not the switched supply, and replacing the bench's ibias mirror with a resistor did not help. The whole-pixel decks keep chgtol = 1e-16 and the 5 ns cap.
+
+### Amplifier and bias
+
+- **Vcm mirror could not reach a 10 mV sigma.** A larger mirror left the sigma above 20 mV, because the shared reference diode and the bench's ibias mirror carry about 8% of current error, and a longer reference diode moved its copies' current by a factor of 3.2 at tt (the kit's threshold depends on length). Fix: Vcm and the folding-node tap come from a 25-unit rppd divider on vdda (Vcm 9 units up, lifted about 50 mV by the cascode replica's 250 nA into the tap), giving 5.5 to 7.6 mV of sigma.
+- **OTA gain stayed near 59 dB.** Longer NMOS cascodes and stacked folding sinks raised the closed-loop gain by only 0.12 dB, because the kit's lv NMOS keeps gm/gds near 30 to 50 whatever its length (30, 39 and 50 at 2, 4 and 8 um). Fix: the capacitor ratio takes up the loss.
+- **Slow reset edges made the step worse.** Weak inverters and capacitors on the switch gates raised the step at release to 5 to 9 mV at tt, because det (105 kOhm) moves while the switch opens and the loop holds the error. Fix: fast, simultaneous complementary edges.
+- **Reset step from unequal source impedances.** With inn on vss, the switches' channel charge split differently on the two sides (det near 105 kOhm on inp), leaving 1.62 mV at ff_hot nominal and 2.12 mV under mismatch; wider PMOS switches made it worse (2.03 and 2.40 mV at 4 and 6 um) and a 4 um NMOS for Ron gave 5.7 mV. Fix: a dark copy of the detector drives inn, after which the step is 0.04 mV nominal and the switches could grow to 4 um for Ron (2.6 kOhm at ss_cold).
+- **Output common mode spread.** Single-unit bias diodes set the ratio of PMOS source to NMOS sink current, and the 2 uA CMFB could absorb its error only as 22 mV of output sigma (57.3 mV worst at ff_hot). Fix: the diodes are series-parallel groups of their units (sigma 2.7 mV).
+- **A wider inverter NMOS leaked.** Doubling the reset inverter's NMOS added 1.1 nA to vdda in power-down at ff_hot, so it stays at 1 um.
+
+### Drawn core
+
+- **Extracted operating point at ss_cold.** With the default gmin the extracted core's operating point failed at ss_cold; the transient fallback left the gates, which hang on gigaohm pseudo-resistors, 330 mV off Vcm, and chain_ac read 7.8 dB of gain. The schematic had converged. Fix: gmin = 1e-15 in both configurations; it has no effect on the kit's PSP and rppd models, and chain_ac prints the gates' DC at every corner.
+- **Reset step of 56 mV extracted.** The first drawn core gave 56 mV at release against 0.42 mV on the schematic. rst and rstb coupled to gatep and gaten unequally (5.4 and 6.8 fF against 6.3 and 4.7 fF), and at release a charge difference moves the output by about dQ/Cf, so 0.1 fF of asymmetry from a 1.2 V edge is already 1.5 mV. Fix: a mirror-symmetric core, with the left half's devices and wires the mirror image of the right half's, gate tracks never beside rst or rstb, the inverter split into mirrored halves, and the input pair in two rows that swap its units. The extracted step is now 0.03 mV at tt and 0.12 mV at ff_hot.
+- **Gain 3.8 dB low after the first symmetric layout.** Gate tracks lay next to output tracks in the reset and capacitor channels, adding up to 34 fF to the 62.5 fF feedback capacitor. Fix: a supply track between every gate track and output track; 8 to 10 fF remains from the capacitor units' own fringe and the switches.
+- **Gain centring with the drawn core.** The parasitics above and the 58 fF from each gate to its input left the extracted gain at 28.86 to 29.13 dB with 33 input units. Fix: 36 units, the largest count whose centroid can lie exactly on the array's centre with the feedback units beside it; the gain is 29.60 to 29.87 dB.
