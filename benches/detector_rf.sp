@@ -2,8 +2,9 @@ detector responsivity at 606 GHz, open-circuit det
 .include ../cells/thz_detector.sp
 .include bench_sources.sp
 
-.param freq=606g
-.csparam tstep={1/(100*freq)}
+.param freq=606g steps=100    ; steps a carrier period
+.csparam tstep={1/(steps*freq)}
+.csparam steps={steps}
 .param irep=325n    ; replica current, sets Rds near 200 kOhm at tt
 
 * REPLICA GATE BIAS
@@ -47,7 +48,7 @@ let zdet_kohm = mag(v(det))/1k
 print zdet_kohm
 
 * 606 GHz RUN
-* The open-circuit det settles with a time constant near 11 ns, because XC1
+* The open-circuit det settles with a time constant near 7 ns, because XC1
 * charges to the shift through the pair and the antenna's DC path. The run
 * stops at 25 ns to stay within the CPU budget, and the post script fits
 * an exponential to the 1 ns window averages (606 periods each). With
@@ -76,7 +77,7 @@ wrdata rf_windows.txt average
 * LAST PERIODS
 setplot $tranplot
 let last = length(time) - 1
-let first = last - 3200
+let first = last - 32*steps
 setplot new
 let time = {$tranplot}.time[{$tranplot}.first, {$tranplot}.last]
 let gate_p = {$tranplot}.v(rf_p)[{$tranplot}.first, {$tranplot}.last]

@@ -2,8 +2,9 @@ detector square law at 606 GHz, strong inversion
 .include ../cells/thz_detector.sp
 .include bench_sources.sp
 
-.param freq=606g
-.csparam tstep={1/(100*freq)}
+.param freq=606g steps=100    ; steps a carrier period
+.csparam tstep={1/(steps*freq)}
+.csparam steps={steps}
 .param vgate=0.66    ; 0.15 V over the tangent threshold at tt
 .csparam vgate={vgate}
 .csparam gate_step=10m
@@ -105,7 +106,7 @@ wrdata sq_windows.txt average
 * LAST PERIODS
 setplot $tranplot
 let last = length(time) - 1
-let first = last - 3200
+let first = last - 32*steps
 setplot new
 let time = {$tranplot}.time[{$tranplot}.first, {$tranplot}.last]
 let gate_p = {$tranplot}.v(rf_p)[{$tranplot}.first, {$tranplot}.last]
