@@ -8,7 +8,7 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 
-.PHONY: all logic test chain-am signoff clean
+.PHONY: all logic test chain-am am-reference signoff clean
 
 all: logic
 
@@ -35,6 +35,11 @@ test: logic
 
 chain-am: logic
 	signoff sim signoff/pixel.toml chain_am --corner tt
+
+# Integration settings of chain_am against gear at 0.05 ns, every corner
+am-reference:
+	rm -rf build/am_reference
+	python3 scripts/am_reference.py --out build/am_reference --doc doc/am_reference.md
 
 signoff: logic
 	signoff run signoff/pixel.toml

@@ -34,3 +34,17 @@ bemf_n ctap en v={emf/2}*v(env)*sin(6.283185307*{freq}*time)
 rs_p ep rf_p 50
 rs_n en rf_n 50
 .ends
+
+* Time-step guide for the AM runs, connected to nothing else. While env is
+* high, the truncation error of three 1 fF capacitors, driven in three
+* phases at 500 MHz, holds the trapezoidal step near 0.4 ns whatever the
+* carrier's phase. While env is low the step grows to the run's cap. The
+* step follows from trtol = 7, reltol = 1e-4 and chgtol = 1e-16.
+.subckt bench_step_guide env amplitude=2.94m
+bguide_a a 0 v={amplitude}*v(env)*sin(3.14159265e9*time)
+bguide_b b 0 v={amplitude}*v(env)*sin(3.14159265e9*time + 2.0943951)
+bguide_c c 0 v={amplitude}*v(env)*sin(3.14159265e9*time + 4.1887902)
+cguide_a a 0 1f
+cguide_b b 0 1f
+cguide_c c 0 1f
+.ends

@@ -1,18 +1,16 @@
 Whole pixel, one 16 kHz square-wave AM period on a 100 MHz carrier
 .include ../cells/thz_pixel.sp
+.include am_carrier.sp
 .include bench_sources.sp
 
 * The kit cells' Newton iterations stall at clock edges on the switched
 * supply with the default charge tolerance, so it is tightened here.
 .option chgtol=1e-16
 
-* The time step is capped at 5 ns for the logic's sake. While the carrier is on,
-* the truncation-error control takes about 15 steps a carrier period, which puts
-* the rectified voltage about 14% high against 0.1 ns steps (a detector-only
-* check at this power). The detector alone below sees the same steps.
-
-.param trel=2.002u tam=22u half=31.25u emf=90m
+.param trel=2.002u tam=22u half=31.25u
 .csparam tstop={tam+2*half+0.2u}
+.csparam tam={tam}
+.csparam half={half}
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
@@ -32,45 +30,68 @@ rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
 rpd pd_drive pd 1k
 venvelope envelope 0 pulse(0 1 {tam} 1n 1n {half} {2*half})
+xguide envelope bench_step_guide
 
 * DETECTOR ALONE
-* Same carrier, power and gate bias as the pixel's detector, open circuit.
+* Same carrier, power and gate bias as the pixel's detector, and the same
+* next stage on det (Cin and the wire), so both see the same second harmonic.
 xdetector rfd_p rfd_n vdet 0 0 thz_detector
 xcarrier_detector rfd_p rfd_n vgb envelope bench_am_source emf={emf}
-cw_vdet vdet 0 5f      $ wire estimate
+xcin_detector vdet 0 cap_cmim w=6.4u l=6.4u m=32     ; the amplifier's Cin, 2.0 pF
+cw_vdet vdet 0 5f                                    ; wire estimate, as CWDET in the front end
 
-* The open det carries the second harmonic of the carrier, which the 5 ns
-* samples written below would alias. The probe filters it (100 ns) and draws
+* The table below is written on a 5 ns grid, which would alias what is left
+* of the carrier's harmonics on vdet. The probe filters it (100 ns) and draws
 * no DC current.
 rprobe vdet vdet_probe 1meg
 cprobe vdet_probe 0 0.1p
 
-* GAIN RUN
-* A second front end, awake, for the 16 kHz gain from the detector's source return.
-xfront vdda 0 dsrc rfg_p rfg_n vgbg ibias_gain enable 0 outg_p outg_n thz_front_end
-xantenna_gain rfg_p rfg_n vgbg bench_antenna emf=0
-xibias_gain ibias_gain 0 bench_ibias
-venable enable 0 {vdd}
-vsignal dsrc 0 dc 0 ac 1
-cloadg_p outg_p 0 1p
-cloadg_n outg_n 0 1p
-
 .control
-save v(outp) v(outn) v(vdet_probe) v(envelope) v(ready) v(outg_p) v(outg_n)
+set num_threads=1
+save v(outp) v(outn) v(vdet_probe) v(envelope) v(ready) v(vgb) v(xpix.xfront.det) v(vdet)
+
+* INTEGRATION
+* Gear with the 5 ns cap read the rectified voltage twice too large.
+* Trapezoidal steps held near 0.4 ns by the guide read it within about 1%
+* of gear at 0.05 ns, and the step grows to 5 ns while the carrier is off.
+option method=trap trtol=7
 tran 5n $&tstop 0 5n
+
+* STEPS WHILE THE CARRIER IS ON
+let points = length(time)
+let steps = time[1, points - 1] - time[0, points - 2]
+let inside = (time[1, points - 1] gt tam + 10n) * (time[1, points - 1] lt tam + half)
+let max_step_on_ns = 1e9*vecmax(steps*inside)
+let points_on = mean(inside)*length(inside)
+echo "tran_points = $&points"
+echo "points_on = $&points_on"
+echo "max_step_on_ns = $&max_step_on_ns"
+let vgb_v = v(vgb)[points - 1]
+echo "vgb_v = $&vgb_v"
+
+* DETECTOR STEPS, PIXEL AND ALONE
+* Time-weighted means over the simulator's own steps, on the carrier's
+* last 70% and the 70% after it, which no harmonic aliases.
+let on_from = tam + 0.3*half
+let on_to = tam + 0.98*half
+let off_from = tam + 1.3*half
+let off_to = tam + 1.98*half
+meas tran pixel_on avg v(xpix.xfront.det) from=$&on_from to=$&on_to
+meas tran pixel_off avg v(xpix.xfront.det) from=$&off_from to=$&off_to
+meas tran alone_on avg v(vdet) from=$&on_from to=$&on_to
+meas tran alone_off avg v(vdet) from=$&off_from to=$&off_to
+let pixel_det_step_uv = 1e6*(pixel_on - pixel_off)
+let alone_det_step_uv = 1e6*(alone_on - alone_off)
+echo "pixel_det_step_uv = $&pixel_det_step_uv"
+echo "alone_det_step_uv = $&alone_det_step_uv"
+
 let vout = v(outp) - v(outn)
 let vdet = v(vdet_probe)
-let tran_points = length(time)
-echo "tran_points = $&tran_points"
 let envelope = v(envelope)
 let ready = v(ready)
 linearize vout vdet envelope ready
 set wr_singlescale
 set wr_vecnames
 wrdata chain_am_tran.txt vout vdet envelope ready
-ac lin 1 16k 16k
-let gain_re = real(v(outg_p) - v(outg_n))
-let gain_im = imag(v(outg_p) - v(outg_n))
-wrdata chain_am_ac.txt gain_re gain_im
 .endc
 .end

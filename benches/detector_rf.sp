@@ -5,6 +5,8 @@ detector responsivity at 606 GHz, open-circuit det
 .param freq=606g steps=100    ; steps a carrier period
 .csparam tstep={1/(steps*freq)}
 .csparam steps={steps}
+.param trap=0
+.csparam trap={trap}
 .param irep=325n    ; replica current, sets Rds near 200 kOhm at tt
 
 * REPLICA GATE BIAS
@@ -47,37 +49,47 @@ ac lin 1 1k 1k
 let zdet_kohm = mag(v(det))/1k
 print zdet_kohm
 
-* 606 GHz RUN
+* 606 GHZ RUNS
 * The open-circuit det settles with a time constant near 7 ns, because XC1
-* charges to the shift through the pair and the antenna's DC path. The run
+* charges to the shift through the pair and the antenna's DC path. Each run
 * stops at 25 ns to stay within the CPU budget, and the post script fits
 * an exponential to the 1 ns window averages (606 periods each). With
 * interp the samples are evenly spaced to within a few, so a window is a
 * fixed count of them.
+* The shift converges only as the first power of the step (1075, 794 and
+* 652 V/W at 100, 200 and 400 steps a period at tt), so the bench runs
+* twice, the second time at half the step, and the post script
+* extrapolates to zero step.
 option interp
-tran $&tstep 25n 0 $&tstep
-set tranplot = $curplot
-let windows = 25
-let per_window = floor(length(time)/windows)
-let start = vector(windows)
-let average = vector(windows)
-let k = 0
-while k < windows
-  let first = k*per_window
-  let start[k] = time[first]
-  let average[k] = mean(v(det)[first, first + per_window - 1])
-  let k = k + 1
+if trap = 1
+  option method=trap
 end
-setplot new
-let start = {$tranplot}.start
-let average = {$tranplot}.average
-setscale start
-wrdata rf_windows.txt average
+foreach pass 1 2
+  let step_now = tstep/$pass
+  tran $&step_now 25n 0 $&step_now
+  set tranplot = $curplot
+  let windows = 25
+  let per_window = floor(length(time)/windows)
+  let start = vector(windows)
+  let average = vector(windows)
+  let k = 0
+  while k < windows
+    let first = k*per_window
+    let start[k] = time[first]
+    let average[k] = mean(v(det)[first, first + per_window - 1])
+    let k = k + 1
+  end
+  setplot new
+  let start = {$tranplot}.start
+  let average = {$tranplot}.average
+  setscale start
+  wrdata rf_windows_$pass.txt average
+  setplot $tranplot
+end
 
-* LAST PERIODS
-setplot $tranplot
+* LAST PERIODS OF THE FINER RUN
 let last = length(time) - 1
-let first = last - 32*steps
+let first = last - 64*steps
 setplot new
 let time = {$tranplot}.time[{$tranplot}.first, {$tranplot}.last]
 let gate_p = {$tranplot}.v(rf_p)[{$tranplot}.first, {$tranplot}.last]

@@ -97,6 +97,8 @@ def measure(time, output, detector, envelope, gain, earliest=None):
     return {
         "step_mv": 1e3 * min(abs(out_rise), abs(out_fall)),
         "detector_step_uv": 1e6 * min(abs(det_rise), abs(det_fall)),
+        "detector_rise_uv": 1e6 * det_rise,
+        "detector_fall_uv": 1e6 * det_fall,
         "gain16k_db": 20 * math.log10(abs(gain)),
         "error_db": max(errors),
     }

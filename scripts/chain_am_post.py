@@ -1,4 +1,4 @@
-"""Figures of the whole-pixel AM run, from the tables that benches/chain_am.sp writes."""
+"""Figures of the whole-pixel AM run, from the tables that benches/chain_am.sp and benches/chain_am_gain.sp write."""
 
 import numpy as np
 

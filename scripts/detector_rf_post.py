@@ -46,11 +46,9 @@ def fit_exponential(time, value):
     return float(final), tau, residual
 
 
-def figures(folder):
-    operating_point = spice_table.read(folder / "rf_op.txt", ["point", "det_off", "vgb", "rds"], min_rows=1)
-    det_off = float(operating_point["det_off"][0])
-
-    windows = spice_table.read(folder / "rf_windows.txt", ["start", "average"], min_rows=12)
+def settle(path, det_off):
+    """Final shift, time constant and settled fraction of one run's window averages."""
+    windows = spice_table.read(path, ["start", "average"], min_rows=12)
     start, average = windows["start"], windows["average"]
     fitted = start >= FIT_FROM
     if fitted.sum() < 8:
@@ -59,14 +57,36 @@ def figures(folder):
     shift = final - det_off
     if shift == 0 or residual > MAX_FIT_RESIDUAL * abs(shift):
         raise TableError(f"det does not settle as one exponential (residual {residual:.3g} V)")
+    return shift, tau, (average[-1] - det_off) / shift
+
+
+def extrapolate(coarse, fine):
+    """The shift at zero step from runs at one step and half of it, for an error that goes as the step."""
+    if coarse == 0 or fine / coarse <= 0:
+        raise TableError(f"the runs' shifts {coarse:.4g} V and {fine:.4g} V do not agree in sign")
+    zero = 2 * fine - coarse
+    if zero / fine <= 0:
+        raise TableError(f"the shift moves from {coarse:.4g} V to {fine:.4g} V, too far to extrapolate")
+    return zero
+
+
+def figures(folder):
+    operating_point = spice_table.read(folder / "rf_op.txt", ["point", "det_off", "vgb", "rds"], min_rows=1)
+    det_off = float(operating_point["det_off"][0])
+
+    coarse, _, _ = settle(folder / "rf_windows_1.txt", det_off)
+    fine, tau, settled = settle(folder / "rf_windows_2.txt", det_off)
+    shift = extrapolate(coarse, fine)
 
     gate, follow = rf_amplitude.gate_and_follow(folder / "rf_wave.txt", WAVE_PERIODS)
 
     # The shift is negative; the row takes its size.
     return {
         "responsivity_vpw": abs(shift) / AVAILABLE_POWER,
+        "responsivity_coarse_vpw": abs(coarse) / AVAILABLE_POWER,
+        "responsivity_fine_vpw": abs(fine) / AVAILABLE_POWER,
         "det_shift_uv": shift * 1e6,
-        "settled_fraction": (average[-1] - det_off) / shift,
+        "settled_fraction": settled,
         "settle_tau_ns": tau * 1e9,
         "ua_mv": gate * 1e3,
         "follow_ratio": abs(follow),

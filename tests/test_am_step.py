@@ -40,6 +40,8 @@ def test_known_step():
     assert found["error_db"] < 0.05
     assert found["step_mv"] == pytest.approx(31.6 * 0.4 * EDGE, rel=0.005)
     assert found["detector_step_uv"] == pytest.approx(400, rel=1e-3)
+    assert found["detector_rise_uv"] == pytest.approx(-400, rel=1e-3)
+    assert found["detector_fall_uv"] == pytest.approx(400, rel=1e-3)
     assert found["gain16k_db"] == pytest.approx(20 * math.log10(31.6 * EDGE), abs=0.01)
 
 

@@ -35,7 +35,7 @@ def test_printed_reads_one_figure():
     assert nep_bench.printed("noise_nv = 1.0147e+02\nother = 3\n", "noise_nv") == pytest.approx(101.47)
 
 
-@pytest.mark.parametrize("log", ["other = 3\n", "noise_nv = 1\nnoise_nv = 2\n", "noise_nv = abc\n"])
+@pytest.mark.parametrize("log", ["other = 3\n", "noise_nv = 1\nnoise_nv = 2\n", "noise_nv = abc\n", "noise_nv = nan\n"])
 def test_printed_missing_twice_or_garbled_fails(log):
     with pytest.raises(TableError):
         nep_bench.printed(log, "noise_nv")

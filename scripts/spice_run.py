@@ -1,0 +1,101 @@
+"""Runs the project's decks on the header and netlist that signoff hands a command bench."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from spice_table import TableError
+
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|failed!|no such vector")
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+NUMBER = re.compile(r"(?i)^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[fpnumkgt])?$")
+
+# Variables that signoff sets for every command bench, and which are no deck parameter.
+RESERVED = {"CORNER", "PROCESS", "TEMP", "SEED", "DIR", "HEADER", "NETLIST", "RES", "CAP", "HBT"}
+
+
+def environment():
+    """The corner's header and netlist; a bench that runs without them can't simulate."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise TableError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    return header, netlist
+
+
+def overrides(variables):
+    """Deck parameters that signoff passes as SIGNOFF_<NAME> (signoff sim --at NAME=VALUE)."""
+    found = {}
+    for key, value in variables.items():
+        if not key.startswith("SIGNOFF_") or key[len("SIGNOFF_"):] in RESERVED:
+            continue
+        if not NUMBER.match(value.strip()):
+            raise TableError(f"{key} = {value} is not a number")
+        found[key[len("SIGNOFF_"):].lower()] = value.strip()
+    return found
+
+
+def standard_cells(header):
+    """The kit's standard-cell SPICE, found beside the models that the header loads.
+
+    signoff lists only the project's own cells in a command bench's netlist, so a deck that
+    instantiates the synthesised logic includes the kit's cells from here.
+    """
+    text = Path(header).read_text() if Path(header).is_file() else ""
+    match = re.search(r"(\S*/ihp-sg13g2)/libs\.tech/", text)
+    if not match:
+        raise TableError(f"{header}: no ihp-sg13g2 model library in the header")
+    path = Path(match[1]) / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    return path
+
+
+def compose(deck, header, netlist, label, parameters=None, includes=()):
+    """The deck with signoff's header and netlist first and its includes made absolute.
+
+    ngspice keeps the first definition of a subcircuit, so the cells' own files that the
+    deck includes later change nothing. Parameters go just before .end, where they
+    override the deck's own values.
+    """
+    lines = Path(deck).read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"""(?i)^\.include\s+['"]?([^'"\s]+)""", line)
+        if match:
+            line = f'.include "{(Path(deck).parent / match[1]).resolve()}"'
+        body.append(line)
+    extra = [f".param {name}={value}" for name, value in sorted((parameters or {}).items())]
+    ends = [index for index, line in enumerate(body) if re.match(r"(?i)^\.end\s*$", line)]
+    at = ends[-1] if ends else len(body)
+    body[at:at] = extra
+    first = [f'.include "{path}"' for path in (header, netlist, *includes)]
+    return "\n".join([f"* {Path(deck).stem} for {label}", *first, *body])
+
+
+def simulate(name, text, folder):
+    """Run one deck in the folder; return its log, or raise on any ngspice error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        found = ERRORS.search(log)
+        raise TableError(f"ngspice failed on {path.name}: {found[0] if found else f'exit {done.returncode}'}")
+    return log
+
+
+def printed(log, name):
+    """The one value that a deck printed as 'name = number'."""
+    values = [value for key, value in FIGURE.findall(log) if key == name]
+    if len(values) != 1:
+        raise TableError(f"{name} is printed {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise TableError(f"{name} = {values[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{name} = {values[0]} is not finite")
+    return value
