@@ -1,3 +1,4 @@
-* Carrier of the AM runs. At 170 mV of EMF the detector alone gives 218 to
-* 490 uV with Cin on det, so the output step stays well over 5 mV.
+* Carrier of the AM runs. At 170 mV of EMF the detector alone gives 259 to
+* 566 uV with Cin on det (ff_hot to ss_cold), so the output step keeps well
+* over 5 mV at every corner.
 .param emf=170m

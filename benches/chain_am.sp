@@ -33,8 +33,10 @@ venvelope envelope 0 pulse(0 1 {tam} 1n 1n {half} {2*half})
 xguide envelope bench_step_guide
 
 * DETECTOR ALONE
-* Same carrier, power and gate bias as the pixel's detector, and the same
-* next stage on det (Cin and the wire), so both see the same second harmonic.
+* Same carrier, power and gate bias as the pixel's detector, with Cin and the
+* wire from det to vss. The pixel's det sees Cin in series with the OTA's
+* input instead, which holds less of the carrier's second harmonic, so the
+* pixel's own det step is printed beside it.
 xdetector rfd_p rfd_n vdet 0 0 thz_detector
 xcarrier_detector rfd_p rfd_n vgb envelope bench_am_source emf={emf}
 xcin_detector vdet 0 cap_cmim w=6.4u l=6.4u m=32     ; the amplifier's Cin, 2.0 pF

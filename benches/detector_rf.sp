@@ -83,7 +83,7 @@ foreach pass 1 2
   let start = {$tranplot}.start
   let average = {$tranplot}.average
   setscale start
-  wrdata rf_windows_$pass.txt average
+  wrdata rf_windows_{$pass}.txt average
   setplot $tranplot
 end
 
