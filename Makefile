@@ -9,7 +9,7 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic layout test chain-am crossed signoff clean
+.PHONY: all logic layout test chain-am am-reference crossed signoff clean
 
 all: logic layout
 
@@ -61,6 +61,11 @@ crossed: logic layout
 
 chain-am: logic
 	signoff sim signoff/pixel.toml chain_am --corner tt
+
+# Integration settings of chain_am against gear at 0.05 ns, every corner
+am-reference:
+	rm -rf build/am_reference
+	python3 scripts/am_reference.py --out build/am_reference --doc doc/am_reference.md
 
 signoff: logic
 	signoff run signoff/pixel.toml
