@@ -26,7 +26,7 @@ xguide envelope bench_step_guide
 
 * DETECTOR AND ITS NEXT STAGE
 xdetector rf_p rf_n det 0 0 thz_detector
-xcin det 0 cap_cmim w=6.4u l=6.4u m=32              ; the amplifier's Cin, 2.0 pF
+xcin det 0 cap_cmim w=6.4u l=6.4u m=36              ; the amplifier's Cin, 2.39 pF
 cwire det 0 5f                                      ; wire estimate, as CWDET in the front end
 
 .control

@@ -39,7 +39,7 @@ xguide envelope bench_step_guide
 * pixel's own det step is printed beside it.
 xdetector rfd_p rfd_n vdet 0 0 thz_detector
 xcarrier_detector rfd_p rfd_n vgb envelope bench_am_source emf={emf}
-xcin_detector vdet 0 cap_cmim w=6.4u l=6.4u m=32     ; the amplifier's Cin, 2.0 pF
+xcin_detector vdet 0 cap_cmim w=6.4u l=6.4u m=36     ; the amplifier's Cin, 2.39 pF
 cw_vdet vdet 0 5f                                    ; wire estimate, as CWDET in the front end
 
 * The table below is written on a 5 ns grid, which would alias what is left
