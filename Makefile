@@ -45,18 +45,19 @@ test: logic
 
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of the specification's ranges,
-# recorded in doc/crossed_corners.md. A corner whose run fails leaves no figures,
-# which the report script refuses.
+# recorded in doc/crossed_corners.md. A bench whose run fails leaves no figures,
+# which the report script refuses, so the sign-off command's own exit status is
+# not needed here.
 CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ff_wcs ss_bcs
+comma := ,
+space := $(subst ,, )
 CROSSED_BENCHES := detector_rf chain_ac chain_noise loop_dm loop_cm reset_release wakeup
 
 crossed: logic layout
-	for corner in $(CROSSED_CORNERS); do \
-		mkdir -p build/crossed/$$corner; \
-		signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
-			--out build/crossed/$$corner/run > build/crossed/$$corner/sim.log 2>&1; \
-	done
-	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed \
+	mkdir -p build/crossed
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
+		--samples 0 --out build/crossed/run > build/crossed/sim.log 2>&1 || true
+	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed/sim.log \
 		--benches "$(CROSSED_BENCHES)" -o doc/crossed_corners.md
 
 chain-am: logic

@@ -35,13 +35,14 @@ def read_log(path, corner):
     return figures, rows
 
 
-def write(folder, corners, benches, output):
+def write(log, corners, benches, output):
     lines = [
         "# Crossed corners",
         "",
         "These runs cross the specification's ranges beyond the three signed-off corners. Each block's",
-        "shortest bench ran once at each crossing, on the netlists that `signoff/pixel.toml` names. The",
-        "file is written by `scripts/crossed_corners.py` from the logs of `make crossed`; do not edit it.",
+        "shortest bench ran once at each crossing, on the netlists that `signoff/pixel.toml` names, by",
+        f"`make crossed` (`signoff sim benches/crossed_corners.toml {' '.join(benches)} --corner CORNERS --samples 0`).",
+        "This file is written by `scripts/crossed_corners.py` from that run's log; do not edit it.",
         "",
         "| Corner | Process | Supply | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -50,11 +51,11 @@ def write(folder, corners, benches, output):
         passives = f"{corner['res']} resistors, {corner['cap']} capacitors"
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
     for name in corners:
-        figures, rows = read_log(folder / name / "sim.log", name)
+        figures, rows = read_log(log, name)
         missing = [bench for bench in benches if bench not in figures]
         if missing:
             raise LogError(f"{name}: no figures from {', '.join(missing)}")
-        lines += ["", f"## {name}", "", f"Run: `signoff sim benches/crossed_corners.toml {' '.join(benches)} --corner {name} --samples 0`.", ""]
+        lines += ["", f"## {name}", ""]
         if rows:
             lines += ["| Row | Verdict | Figure | Limit |", "|---|---|---|---|"]
             lines += [f"| {row['row']} | {row['verdict']} | {row['value']} {row['unit']} | {row['limit']} |" for row in rows]
@@ -68,13 +69,13 @@ def write(folder, corners, benches, output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config", type=Path, help="the configuration that adds the crossed corners")
-    parser.add_argument("folder", type=Path, help="build/crossed, with one sim.log a corner")
+    parser.add_argument("log", type=Path, help="the console log of the signoff sim run")
     parser.add_argument("--benches", required=True)
     parser.add_argument("-o", "--output", type=Path, required=True)
     args = parser.parse_args()
     try:
         corners = {corner["name"]: corner for corner in tomllib.loads(args.config.read_text())["corner"]}
-        write(args.folder, corners, args.benches.split(), args.output)
+        write(args.log, corners, args.benches.split(), args.output)
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossed_corners: {args.config}: {error}", file=sys.stderr)
         return 1

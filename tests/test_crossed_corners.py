@@ -29,22 +29,23 @@ cap = "bcs"
 
 
 def write_log(folder, corner, gain):
-    path = folder / corner / "sim.log"
-    path.parent.mkdir(parents=True)
-    path.write_text(
+    path = folder / "sim.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("a") as log:
+        log.write(
         f"chain_ac {corner}: gain_db={gain}, bandwidth_khz=168.95\n"
         f"loop_dm {corner}: phase_margin_deg=88.1\n"
         f"row gain, met on the schematic: {gain} dB (at least 29, at most 31) at {corner}\n"
         f"row bandwidth, missed on the schematic: 40.5 kHz (at least 50) at {corner}\n"
         "Not a sign-off.\n"
-    )
+        )
 
 
 def run(tmp_path, benches="chain_ac loop_dm"):
     config = tmp_path / "crossed.toml"
     config.write_text(CONFIG)
     output = tmp_path / "crossed.md"
-    sys.argv = ["crossed_corners.py", str(config), str(tmp_path / "logs"), "--benches", benches, "-o", str(output)]
+    sys.argv = ["crossed_corners.py", str(config), str(tmp_path / "logs" / "sim.log"), "--benches", benches, "-o", str(output)]
     return crossed_corners.main(), output
 
 
@@ -61,8 +62,12 @@ def test_every_corner_and_row_is_written(tmp_path):
     assert text.index("## ss_hot") < text.index("29.3765") < text.index("## ff_cold") < text.index("29.6121")
 
 
-def test_a_missing_corner_log_fails(tmp_path):
+def test_a_corner_missing_from_the_log_fails(tmp_path):
     write_log(tmp_path / "logs", "ss_hot", 29.3765)
+    assert run(tmp_path)[0] == 1
+
+
+def test_a_missing_log_fails(tmp_path):
     assert run(tmp_path)[0] == 1
 
 
@@ -75,15 +80,12 @@ def test_a_bench_without_figures_fails(tmp_path):
 def test_an_error_in_a_log_fails(tmp_path):
     write_log(tmp_path / "logs", "ss_hot", 29.3765)
     write_log(tmp_path / "logs", "ff_cold", 29.6121)
-    log = tmp_path / "logs" / "ff_cold" / "sim.log"
+    log = tmp_path / "logs" / "sim.log"
     log.write_text(log.read_text() + "SIGNOFF ERROR: .include in benches/x.sp: there is no file\n")
     assert run(tmp_path)[0] == 1
 
 
 def test_figures_of_another_corner_are_not_taken(tmp_path):
     write_log(tmp_path / "logs", "ss_hot", 29.3765)
-    path = tmp_path / "logs" / "ff_cold" / "sim.log"
-    path.parent.mkdir(parents=True)
-    path.write_text("chain_ac ss_hot: gain_db=29.0\nloop_dm ss_hot: phase_margin_deg=80\n")
     with pytest.raises(crossed_corners.LogError):
-        crossed_corners.read_log(path, "ff_cold")
+        crossed_corners.read_log(tmp_path / "logs" / "sim.log", "ff_cold")
