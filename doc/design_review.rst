@@ -67,3 +67,130 @@ The plan of the pixel was reviewed before any design work by reading and hand ca
      - A pseudo-resistor replica at tens of pA slews its gate line by under 1 mV/us, so the DC feedback is not settled at ``ready`` and the 16 kHz gain reads low.
      - The replica runs at 4 nA with 256 times the pseudo-resistor's W/L. The gate line is clamped to vss in power-down.
      - ``chain_am`` switches the carrier on shortly after ``ready`` and compares the output step with the detector's step times the 16 kHz gain, rows ``function_tt`` and ``function``.
+
+Review of the first cut
+-----------------------
+
+The first-cut netlists, benches and waveforms were read at a design review, backed by short runs of single benches and the whole pixel run through a wake, ready and power-down cycle. A later review of the revised plan added P1 to P5. The figures that close each case are in the README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - ``pd`` asserted again after ``ready``: ``vddd_sw`` sags through mid-supply into the input inverters of the nor2b isolation gates, and ``vddd`` draws microamps in power-down. The first-cut bench started from an operating point and never saw it.
+     - kit and2 isolation cells whose switched input's NMOS is in series with the one that ``awake`` cuts, and an NMOS on ``pd`` that empties ``vddd_sw`` in about 0.15 us. The first-cut logic reads 729.6 nA at ff_hot in the new bench.
+     - ``wakeup`` goes through wake, ready and power-down again and takes ``pd_current_na`` 10 to 20 us after the second assertion, with ``pd_first_na`` and ``pd_vddd_charge_pc`` beside it; row ``pd_current``.
+   * - D2
+     - high
+     - The AM run was not converged: with gear and a 5 ns cap the detector read about twice its converged value.
+     - Trapezoidal integration with a step guide that holds the step near 0.43 ns while the carrier is on and lets it grow to 5 ns when it is off. ``chain_am`` repeats the detector alone with gear at 0.05 ns steps beside the transient.
+     - Own row ``am_convergence`` (at most 2% at every corner); ``make am-reference`` records the reference, a quarter-step run and the chain's settings in ``doc/am_reference.md``.
+   * - D3
+     - high
+     - The reference detector's ``det`` was open, while the pixel's carries the amplifier, so the two kept unlike shares of the carrier's second harmonic.
+     - The reference carries its next stage, the 36-unit Cin (2.39 pF cap_cmim) and the wire, from ``det`` to vss. The pixel's ``det`` sees Cin in series with the OTA input, which still keeps about 11% less of the harmonic; see the pending list.
+     - ``chain_am`` at every corner, rows ``function_tt`` and ``function``.
+   * - D4
+     - medium
+     - The coupling capacitors were 25 fF, not the specified 13 fF.
+     - 13 fF with a series rppd of 2/0.8 um (near 139 ohm), and each drain resistor split into 3.8 kOhm next to the drain plus 10 kOhm, so only the short piece loads the drain at 606 GHz.
+     - ``square_law`` and ``detector_rf`` at tt, rows ``square_law`` and ``responsivity``.
+   * - D5
+     - medium
+     - Vcm came from weak-inversion mirrors (sigma 27 to 37 mV), and the NMOS reset switch's Ron rose to 101 kOhm where mismatch lifted Vcm.
+     - Vcm from a 25-unit rppd divider on vdda, complementary reset switches, bias diodes built from groups of unit devices.
+     - Own rows ``output_cm_mc``, ``gain_mc``, ``phase_margin_dm_reset_mc`` and ``reset_ron_mc``, 10 samples at every corner.
+   * - D6
+     - medium
+     - The OTA reached 56 dB, leaving the gain 0.6 to 0.75 dB under the capacitor ratio; extraction adds input capacitance.
+     - Longer NMOS cascodes and stacked folding sinks (near 59 dB; the kit's lv NMOS allows no more), and the ratio centred on the extracted core with 36 input units.
+     - Rows ``gain`` and ``gain_mc`` on the extracted core; ``chain_ac`` prints ``gain_aim_margin_db`` against 30 +/- 0.3 dB.
+   * - D7
+     - medium
+     - The differential step at reset release reached 4.9 mV at ff_hot under mismatch, because the two inputs see unlike source impedances.
+     - A dark copy of the detector drives ``inn``, so both inputs see the same impedance, and the core is drawn mirror-symmetric so that ``rst`` and ``rstb`` couple alike to both gates.
+     - ``reset_release`` (no logic), own row ``reset_step_mc`` at every corner under 10 samples, extracted.
+   * - D8
+     - medium
+     - The loop benches copied the amplifier's wiring, so they would have simulated the schematic after the core was drawn.
+     - The core brings its OTA outputs out on ``drivep`` and ``driven``, joined to ``outp`` and ``outn`` in the front end; ``loop_dm`` and ``loop_cm`` instantiate the core with the probe between.
+     - ``loop_dm`` and ``loop_cm`` on the extracted core.
+   * - D9
+     - low
+     - The AM run simulated a second front end through its whole transient for one AC point.
+     - ``chain_am`` is a command bench: the 16 kHz gain comes from an AC deck, and the transient carries only the pixel and the detector alone. It still takes about 25 minutes a corner.
+     - Run times in the README.
+   * - D10
+     - low
+     - A 100 mV detector step chopped at 16 kHz for 1 ms lifts the OTA input common mode, which recovers with about 3.4 ms.
+     - None in the circuit. The recovery is measured and stated with the datasheet.
+     - Not built yet; listed in ``signoff/pending``.
+   * - P1
+     - medium
+     - A bypass inside the detector would put a 53 ns pole on the open ``det`` that every 606 GHz run would have to settle.
+     - No bypass in the detector.
+     - ``detector_rf`` prints its settled fraction and time constant (6.8 ns).
+   * - P2
+     - medium
+     - The converged AM run and the whole-pixel wake-ups fill 8 cores for 30 minutes even with perfect packing.
+     - As D9, with mismatch figures that need no logic on short front-end benches.
+     - Run times in the README.
+   * - P3
+     - high
+     - A CMFB of 0.5 uA cannot absorb the sinks' excess current plus mismatch.
+     - 2 uA in the CMFB and a 1 uA steered part of each 3.5 uA sink.
+     - Rows ``output_cm`` and ``output_cm_mc``.
+   * - P4
+     - medium
+     - The 13 fF trial left only 8.7% of margin on the square law.
+     - Less drain capacitance (narrow series resistor, split drain resistors).
+     - ``square_law`` prints the predicted and simulated ratios; row ``square_law``.
+   * - P5
+     - high
+     - Synthesis maps ``en_seq & awake`` to nor2b, whose inverted input brings D1 back.
+     - The isolation gates are kit and2 cells instantiated under SYNTHESIS.
+     - ``tests/test_wake_netlist.py`` reads ``build/thz_wake.v``; row ``pd_current``.
+
+Review of the corner-closing changes
+------------------------------------
+
+The changes made while closing the corners (Vcm divider, dark detector, complementary reset, 36-unit input capacitors, mirror-symmetric core, or2 clock gate, discharge device, gmin setting) were reviewed by a reviewer who had no part in them and got only the specification and a note of the changes. The reviewer worked by hand calculation and small decks of their own on the kit (reset switch resistance, leakage, gm/gds, detector resistance, divider mismatch, release charge under mismatch, gmin reach), and did not read the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - medium
+     - The note gave Vcm as 0.375 of vdda from 27 units, with a sigma of 5.5 to 7.6 mV, while a divider alone gives 0.25 mV. The divider is 25 units with Vcm 9 units up (0.36 of vdda), and the NMOS cascode replica's 250 nA into the tap lifts it by about 50 mV, so a mirrored current still sets part of Vcm and its spread.
+     - Documented as built. The spread stays under the 10 mV aim, so nothing was changed in the circuit.
+     - ``chain_ac`` prints ``vcm_v`` at every corner and under mismatch.
+   * - Q2
+     - low
+     - The extracted gain at ff_hot is 29.60 dB, 0.1 dB under the 30 +/- 0.3 dB aim.
+     - None: 37 input units would centre it, but the array's centroid can then no longer be exact. The aim is a note, the limit is 30 +/- 1 dB.
+     - Rows ``gain`` and ``gain_mc``; listed in ``signoff/pending``.
+   * - Q3
+     - low
+     - At ss_cold and 1.08 V the complementary switch's Ron reaches 7.1 kOhm at a 0.50 V node, if Vcm plus the output common-mode offset got there.
+     - None: under mismatch at ss_cold the node stays near Vcm, and the reset-closed loop keeps its margin.
+     - Own rows ``reset_ron_mc`` and ``phase_margin_dm_reset_mc`` at ss_cold under 10 samples; ``make crossed``.
+   * - Q4
+     - low
+     - The real-number model's noise counts one detector, so it reads about 100 against 108 nV/rtHz at tt.
+     - The model adds the dark detector's density.
+     - The model is not built yet; the item stands in ``signoff/pending``.
+
+Checked and found sound by this reviewer: the release step under 60 mismatch samples a corner (at most 0.55 mV), the noise budget with both detectors (100 to 113 nV/rtHz), the OTA's gain premise, power-down leakage of the inverter, the header and a clock held high into the unpowered domain, the discharge time of ``vddd_sw``, power near 13.5 uW, the or2 clock gate's release at either clock phase, pd glitches and either supply order, and bandwidth. The gmin setting changes nothing in the kit's PSP and rppd models, but it cannot catch a silent transient operating point, which only ``chain_ac`` shows by printing the gates' DC.
