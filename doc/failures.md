@@ -55,3 +55,10 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 - **Reset step of 56 mV extracted.** The first drawn core gave 56 mV at release against 0.42 mV on the schematic. rst and rstb coupled to gatep and gaten unequally (5.4 and 6.8 fF against 6.3 and 4.7 fF), and at release a charge difference moves the output by about dQ/Cf, so 0.1 fF of asymmetry from a 1.2 V edge is already 1.5 mV. Fix: a mirror-symmetric core, with the left half's devices and wires the mirror image of the right half's, gate tracks never beside rst or rstb, the inverter split into mirrored halves, and the input pair in two rows that swap its units. The extracted step is now 0.03 mV at tt and 0.12 mV at ff_hot.
 - **Gain 3.8 dB low after the first symmetric layout.** Gate tracks lay next to output tracks in the reset and capacitor channels, adding up to 34 fF to the 62.5 fF feedback capacitor. Fix: a supply track between every gate track and output track; 8 to 10 fF remains from the capacitor units' own fringe and the switches.
 - **Gain centring with the drawn core.** The parasitics above and the 58 fF from each gate to its input left the extracted gain at 28.86 to 29.13 dB with 33 input units. Fix: 36 units, the largest count whose centroid can lie exactly on the array's centre with the feedback units beside it; the gain is 29.60 to 29.87 dB.
+
+### Detector and AM run
+
+- **The 100 MHz response collapsed with short drain resistors.** With 3.8 kOhm drain resistors det saturated near 47 uV at any EMF, because at 100 MHz the drain follow is set by Rd against the 13 fF reactance. Fix: each drain resistor is 3.8 kOhm next to the drain plus 10 kOhm, which gives 157 uV at 90 mV EMF and 393 uV at 170 mV with the square law unchanged (25.67%).
+- **detector_rf was not converged.** Its open-circuit shift converges only as the first power of the step: 1075, 794 and 652 V/W at 100, 200 and 400 steps a period, so the first cut's 844 V/W was high for the same reason. Fix: two passes and an extrapolation to zero step (513.7 V/W at tt). Trapezoidal integration read 1263 V/W at 100 steps and does not help at 606 GHz.
+- **A global step cap made the AM run too slow.** A 0.4 ns cap over the whole run cost about 37 minutes a corner, and a tighter trtol gave uneven steps and worse accuracy. Fix: a step guide of three 1 fF capacitors driven in three phases at 500 MHz while the envelope is high, which holds the trapezoidal step near 0.43 ns with the carrier on and lets it grow to 5 ns with it off.
+- **The command bench found no kit cells.** signoff puts only the listed cells into a command bench's netlist, so the transient deck had no standard cells. Fix: the bench includes the kit's standard-cell SPICE, found from the models that the header loads.
