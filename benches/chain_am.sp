@@ -7,7 +7,9 @@ Whole pixel, one 16 kHz square-wave AM period on a 100 MHz carrier
 * supply with the default charge tolerance, so it is tightened here.
 .option chgtol=1e-16
 
-.param trel=2.002u tam=22u half=31.25u
+* ready rises 17 us after the release, so the carrier starts 5 us after ready
+* and the baseline before it keeps more than a tenth of a half period.
+.param trel=2.002u tam=24u half=31.25u
 .csparam tstop={tam+2*half+0.2u}
 .csparam tam={tam}
 .csparam half={half}

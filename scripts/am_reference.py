@@ -80,7 +80,7 @@ settings are checked here against a converged reference. This file is written by
 
 Each corner runs `benches/am_reference.sp`: the detector alone with its gates on the bias
 block's `vgb` through the AM run's 100 ohm source, the carrier at the AM run's EMF, and `det`
-loaded by Cin (2 pF cap_cmim) to vss and the 5 fF wire, as in the AM run's detector alone. The rectified
+loaded by the 36-unit Cin (2.39 pF cap_cmim) to vss and the 5 fF wire, as in the AM run's detector alone. The rectified
 voltage is the time-weighted mean of `det` over the last 0.5 us of a 3 us run, against the
 operating point with the carrier off.
 
