@@ -52,11 +52,12 @@ CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ff_wcs ss_bcs
 comma := ,
 space := $(subst ,, )
 CROSSED_BENCHES := detector_rf chain_ac chain_noise loop_dm loop_cm reset_release wakeup
+CROSSED_CORES ?= 4
 
 crossed: logic layout
 	mkdir -p build/crossed
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
-		--samples 0 --out build/crossed/run > build/crossed/sim.log 2>&1 || true
+		--samples 0 -j $(CROSSED_CORES) --out build/crossed/run > build/crossed/sim.log 2>&1 || true
 	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed/sim.log \
 		--benches "$(CROSSED_BENCHES)" -o doc/crossed_corners.md
 
