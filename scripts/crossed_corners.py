@@ -8,6 +8,7 @@ from pathlib import Path
 
 FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S*) ?\((.*)\) at (\w+)")
+UNMEASURED = re.compile(r"^row (\w+), not measured: .*?at (\w+), (.*?)(?:;|$)")
 FAILED = re.compile(r"(?i)^(SIGNOFF ERROR|error|traceback)")
 
 
@@ -30,8 +31,12 @@ def read_log(path, corner):
         found = ROW.match(line)
         if found and found[6] == corner:
             rows.append({"row": found[1], "verdict": found[2], "value": found[3], "unit": found[4], "limit": found[5]})
-    if not figures:
-        raise LogError(f"{path}: no figures printed for {corner}")
+            continue
+        found = UNMEASURED.match(line)
+        if found and found[2] == corner:
+            rows.append({"row": found[1], "verdict": "not measured", "value": found[3], "unit": "", "limit": ""})
+    if not figures and not rows:
+        raise LogError(f"{path}: nothing printed for {corner}")
     return figures, rows
 
 
@@ -50,20 +55,26 @@ def write(log, corners, benches, output):
     for name, corner in corners.items():
         passives = f"{corner['res']} resistors, {corner['cap']} capacitors"
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
+    failed = []
     for name in corners:
         figures, rows = read_log(log, name)
         missing = [bench for bench in benches if bench not in figures]
-        if missing:
-            raise LogError(f"{name}: no figures from {', '.join(missing)}")
+        failed += [f"{bench} at {name}" for bench in missing]
         lines += ["", f"## {name}", ""]
         if rows:
             lines += ["| Row | Verdict | Figure | Limit |", "|---|---|---|---|"]
-            lines += [f"| {row['row']} | {row['verdict']} | {row['value']} {row['unit']} | {row['limit']} |" for row in rows]
+            lines += [f"| {row['row']} | {row['verdict']} | {(row['value'] + ' ' + row['unit']).strip()} | {row['limit']} |" for row in rows]
             lines.append("")
         lines += ["| Bench | Figures |", "|---|---|"]
         for bench in benches:
-            lines.append(f"| {bench} | {', '.join(f'{key} = {value}' for key, value in figures[bench])} |")
+            printed = figures.get(bench)
+            text = ", ".join(f"{key} = {value}" for key, value in printed) if printed else "none: the run failed (see the rows above)"
+            lines.append(f"| {bench} | {text} |")
+    if failed:
+        lines += ["", f"Runs that gave no figures: {', '.join(failed)}."]
     output.write_text("\n".join(lines) + "\n")
+    if failed:
+        raise LogError(f"no figures from {', '.join(failed)}; the record is written with them marked")
 
 
 def main():

@@ -71,10 +71,16 @@ def test_a_missing_log_fails(tmp_path):
     assert run(tmp_path)[0] == 1
 
 
-def test_a_bench_without_figures_fails(tmp_path):
+def test_a_bench_without_figures_fails_and_is_recorded(tmp_path):
     write_log(tmp_path / "logs", "ss_hot", 29.3765)
     write_log(tmp_path / "logs", "ff_cold", 29.6121)
-    assert run(tmp_path, benches="chain_ac wakeup")[0] == 1
+    with (tmp_path / "logs" / "sim.log").open("a") as log:
+        log.write("row wakeup, not measured: 1 of 5 runs gave no value: at ff_cold, ngspice: Error: Transient op failed; see x\n")
+    status, output = run(tmp_path, benches="chain_ac wakeup")
+    text = output.read_text()
+    assert status == 1
+    assert "| wakeup | not measured | ngspice: Error: Transient op failed |  |" in text
+    assert "Runs that gave no figures: wakeup at ss_hot, wakeup at ff_cold." in text
 
 
 def test_an_error_in_a_log_fails(tmp_path):
