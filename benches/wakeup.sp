@@ -6,6 +6,12 @@ Pixel wake-up, ready and power-down again
 * supply with the default charge tolerance, so it is tightened here.
 .option chgtol=1e-16
 
+* The whole pixel starts in power-down, where most nodes hang on off devices.
+* Its operating point failed at ss_cold with the extracted core (gmin stepping,
+* source stepping and the transient fallback all stopped). ngspice's default
+* gmin and more DC iterations let gmin stepping finish.
+.option gmin=1e-12 itl1=1000
+
 * pd falls 2 ns after a rising clock edge. The clock gate holds clk_seq high
 * in power-down, so the synchroniser first samples one full period later,
 * which is the slowest release phase. pd rises again 41 us after release,
