@@ -30,7 +30,49 @@ The amplifier core (`thz_amplifier`: OTA, CMFB, input and feedback capacitors, p
 
 ## Results
 
-RESULTS
+The figures below come from the sign-off run that `bash .ci/run` made on a clean clone of commit d87c632 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`, 2026-12-20), except the wake-up at ss_cold. Every pixel bench simulates the amplifier core from its extracted layout (capacitance only) and the detector, bias block, power switch and logic as schematics; the 606 GHz figures are the detector's own schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), and mc is 10 mismatch samples at the corners named.
+
+In that run the wake-up bench's operating point failed at ss_cold (see `doc/failures.md`), so the pixel configuration ended SIGNOFF FAIL on that one item. The wake-up deck was then given ngspice's default gmin and more DC iterations, and the three wake-up corners were rerun with `signoff sim signoff/pixel.toml wakeup --corner C --samples 0`; those figures are marked rerun. The amplifier configuration ended SIGNOFF PASS. The rows still open are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Range | Netlist |
+|---|---|---|---|---|---|
+| Responsivity, 606 GHz, 0.4 uW | at least 160 V/W | 513.7 V/W | tt | | detector schematic |
+| Square law, strong inversion | at most 30% | 25.67% | tt | | detector schematic |
+| NEP, 16 kHz (stretch) | at most 500 pW/rtHz | 208.6 pW/rtHz | tt | | core extracted |
+| Gain, 16 kHz | 29 to 31 dB | 29.60 dB | ff_hot | 29.60 to 29.87 dB | core extracted |
+| Gain, mc (own row) | 29 to 31 dB | 29.58 dB | ff_hot | 29.58 to 29.90 dB | core extracted |
+| Core gain, amplifier configuration | 29 to 31 dB | 29.60 dB | ff_hot | 29.60 to 29.87 dB | core extracted |
+| Bandwidth | at least 50 kHz | 140.9 kHz | ff_hot | 140.9 to 154.9 kHz | core extracted |
+| Input noise, 16 kHz | at most 150 nV/rtHz | 121.8 nV/rtHz | ff_hot | 100.2 to 121.8 nV/rtHz | core extracted |
+| Phase margin, differential | at least 60 deg | 101.0 deg | ff_hot | 101.0 to 106.6 deg | core extracted |
+| Phase margin, reset closed | at least 60 deg | 75.3 deg | ss_cold | 72.6 deg worst over mc | core extracted |
+| Phase margin, common mode | at least 45 deg | 60.7 deg | ff_hot | 60.7 to 64.3 deg | core extracted |
+| Power | at most 18 uW | 13.44 uW | tt | | core extracted |
+| Power-down current after a wake cycle | at most 100 nA | 56.5 nA | ff_hot | vdda 15.4, vddd 40.0, ibias 1.0 nA | core extracted |
+| Wake-up (rerun) | at most 20 us | 7.66 us | ss_cold | 5.57 to 7.66 us; tt and ff_hot equal the clean-clone run | core extracted |
+| Wake-up, mc at tt | at most 20 us | 9.60 us | tt | 6.38 to 9.60 us | core extracted |
+| AM output against detector times gain | at most 1 dB | 0.437 dB | ff_hot | 0.399 to 0.437 dB | core extracted |
+| AM output step | at least 5 mV | 7.53 mV | ff_hot | 7.53 to 16.91 mV | core extracted |
+| AM reference error (own row) | at most 2% | 1.03% | ff_hot | 0.86 to 1.03% | detector schematic |
+| OTA input DC against Vcm (own row) | at most 50 mV | 2.03 mV | ff_hot | 0.67 to 2.03 mV | core extracted |
+| Output common mode against Vcm (own row) | at most 50 mV | 24.3 mV | ff_hot | 32.9 mV worst over mc | core extracted |
+| Step at reset release, mc (own row) | at most 2 mV | 1.26 mV | ff_hot | 0.014 to 1.26 mV | core extracted |
+| Reset switch Ron, mc (own row) | at most 5 kOhm | 3.10 kOhm | ss_cold | 0.31 to 3.10 kOhm | core extracted |
+
+The gain sits 0.1 dB under its 30 +/- 0.3 dB aim at ff_hot, which is listed in `signoff/pending`. The OTA's open-loop gain is near 59 dB; the 36-unit input capacitors take up the loss. The AM comparison now comes from a converged run (`doc/am_reference.md`), and each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.md`.
+
+Run times in that clean-clone run, from the run folders' file times, on 8 cores shared by every run of the configuration:
+
+| Bench | Each run |
+|---|---|
+| chain_am (command bench, three decks) | 46 to 47 minutes a corner |
+| wakeup | 16 to 17 minutes a corner or sample |
+| nep (command bench) | 12 minutes |
+| detector_rf | 11 minutes |
+| square_law | under 1 minute |
+| chain_ac, chain_noise, loop_dm, loop_cm, reset_release | under 1 minute a corner or sample |
+
+The whole pixel configuration took 75 minutes (4491 s in its spec check), well over the 30-minute aim, because the AM run alone fills that time; the amplifier configuration took under 2 minutes.
 
 ## Drawn core
 
