@@ -74,6 +74,12 @@ Run times in that clean-clone run, from the run folders' file times, on 8 cores 
 
 The whole pixel configuration took 75 minutes (4491 s in its spec check), well over the 30-minute aim, because the AM run alone fills that time; the amplifier configuration took under 2 minutes.
 
+![Wake-up, ready and power-down again at tt](doc/wakeup.png)
+
+![AM period at tt](doc/chain_am.png)
+
+The two plots come from the clean-clone run's tt folders, drawn by `python3 scripts/plot_runs.py build/signoff/pixel/spec`.
+
 ## Drawn core
 
 ![Drawn amplifier core](doc/thz_amplifier_layout.png)
