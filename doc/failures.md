@@ -52,7 +52,7 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 ### Drawn core
 
 - **Extracted operating point at ss_cold.** With the default gmin the extracted core's operating point failed at ss_cold; the transient fallback left the gates, which hang on gigaohm pseudo-resistors, 330 mV off Vcm, and chain_ac read 7.8 dB of gain. The schematic had converged. Fix: gmin = 1e-15 in both configurations; it has no effect on the kit's PSP and rppd models, and chain_ac prints the gates' DC at every corner.
-- **Whole-pixel operating point at ss_cold.** With the drawn core the wake-up bench's operating point (the pixel in power-down) failed at ss_cold and at ss with bcs passives: gmin stepping, source stepping and the transient fallback all stopped, in the clean-clone sign-off run and with gmin at 1e-15 or 1e-12 alike. Fix: the wake-up deck sets ngspice's default gmin and itl1 = 1000, after which gmin stepping finishes at both corners. The AM run's operating point converged without it.
+- **Whole-pixel operating point at ss_cold.** With the drawn core the wake-up bench's operating point (the pixel in power-down) failed at ss_cold and at ss with bcs passives: gmin stepping, source stepping and the transient fallback all stopped, in the clean-clone sign-off run and with gmin at 1e-15 or 1e-12 alike. Fix: the wake-up deck sets ngspice's default gmin and itl1 = 1000, after which gmin stepping finishes at both corners. Reruns with `signoff sim` gave 7.66 us of wake-up at ss_cold and 7.12 us at ss with bcs passives (`benches/crossed_corners.toml`), with tt and ff_hot unchanged. `doc/crossed_corners.md` still shows the failed run at ss with bcs passives, as `make crossed` recorded it. The AM run's operating point converged without the change.
 - **Reset step of 56 mV extracted.** The first drawn core gave 56 mV at release against 0.42 mV on the schematic. rst and rstb coupled to gatep and gaten unequally (5.4 and 6.8 fF against 6.3 and 4.7 fF), and at release a charge difference moves the output by about dQ/Cf, so 0.1 fF of asymmetry from a 1.2 V edge is already 1.5 mV. Fix: a mirror-symmetric core, with the left half's devices and wires the mirror image of the right half's, gate tracks never beside rst or rstb, the inverter split into mirrored halves, and the input pair in two rows that swap its units. The extracted step is now 0.03 mV at tt and 0.12 mV at ff_hot.
 - **Gain 3.8 dB low after the first symmetric layout.** Gate tracks lay next to output tracks in the reset and capacitor channels, adding up to 34 fF to the 62.5 fF feedback capacitor. Fix: a supply track between every gate track and output track; 8 to 10 fF remains from the capacitor units' own fringe and the switches.
 - **Gain centring with the drawn core.** The parasitics above and the 58 fF from each gate to its input left the extracted gain at 28.86 to 29.13 dB with 33 input units. Fix: 36 units, the largest count whose centroid can lie exactly on the array's centre with the feedback units beside it; the gain is 29.60 to 29.87 dB.
