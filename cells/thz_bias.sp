@@ -17,42 +17,42 @@ XMIN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; minimum size, 
 XMD0T ibias ibias s0 vss sg13_lv_nmos w=1u l=1u ng=1           ; cascode unit
 XMS0 s0 en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1               ; minimum-length enable switch
 XMD0_1a vbn vbn d01a vss sg13_lv_nmos w=2u l=4u ng=1            ; 2 x 2 mirror units, 250 nA
-XMD0_1b d01a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMD0_2a vbn vbn d02a vss sg13_lv_nmos w=2u l=4u ng=1
-XMD0_2b d02a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMD0_1b d01a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMD0_2a vbn vbn d02a vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMD0_2b d02a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
 
 * PMOS MIRROR LINE
 XMN1_1a n1 vbn n11a vss sg13_lv_nmos w=2u l=4u ng=1             ; 2 x 2 mirror units
-XMN1_1b n11a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMN1_2a n1 vbn n12a vss sg13_lv_nmos w=2u l=4u ng=1
-XMN1_2b n12a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMN1_1b n11a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMN1_2a n1 vbn n12a vss sg13_lv_nmos w=2u l=4u ng=1             ; unit of the group above
+XMN1_2b n12a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
 XMS1 m1 en n1 vss sg13_lv_nmos w=1u l=0.13u ng=1                ; minimum-length enable switch
 XMK1 vbp ibias m1 vss sg13_lv_nmos w=1u l=1u ng=1               ; cascode unit
 XMD1_1a vbp vbp p11a vdda sg13_lv_pmos w=2u l=1u ng=1           ; 4 x 4 PMOS mirror units, 250 nA
-XMD1_1b p11a vbp p11b vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_1c p11b vbp p11c vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_1d p11c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_2a vbp vbp p12a vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_2b p12a vbp p12b vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_2c p12b vbp p12c vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_2d p12c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_3a vbp vbp p13a vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_3b p13a vbp p13b vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_3c p13b vbp p13c vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_3d p13c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_4a vbp vbp p14a vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_4b p14a vbp p14b vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_4c p14b vbp p14c vdda sg13_lv_pmos w=2u l=1u ng=1
-XMD1_4d p14c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
+XMD1_1b p11a vbp p11b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_1c p11b vbp p11c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_1d p11c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_2a vbp vbp p12a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
+XMD1_2b p12a vbp p12b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_2c p12b vbp p12c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_2d p12c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_3a vbp vbp p13a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
+XMD1_3b p13a vbp p13b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_3c p13b vbp p13c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_3d p13c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_4a vbp vbp p14a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
+XMD1_4b p14a vbp p14b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_4c p14b vbp p14c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1_4d p14c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
 
 * PMOS CASCODE LINE
 * The lower device sits at the edge of saturation with about the same
 * overdrive as its drain voltage, so the cascoded PMOS sources keep near
 * 0.2 V of source-drain voltage at every corner.
 XMN2_1a n2 vbn n21a vss sg13_lv_nmos w=2u l=4u ng=1             ; 2 x 2 mirror units
-XMN2_1b n21a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMN2_2a n2 vbn n22a vss sg13_lv_nmos w=2u l=4u ng=1
-XMN2_2b n22a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMN2_1b n21a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMN2_2a n2 vbn n22a vss sg13_lv_nmos w=2u l=4u ng=1             ; unit of the group above
+XMN2_2b n22a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
 XMS2 m2 en n2 vss sg13_lv_nmos w=1u l=0.13u ng=1                ; minimum-length enable switch
 XMK2 vbpc ibias m2 vss sg13_lv_nmos w=1u l=1u ng=1              ; cascode unit
 XMB2 p2 vbpc vdda vdda sg13_lv_pmos w=0.5u l=6u ng=1            ; long and narrow for 0.2 V at 250 nA
@@ -67,30 +67,30 @@ XMC2 vbpc vbpc p2 vdda sg13_lv_pmos w=2u l=0.5u ng=1           ; PMOS cascode un
 * each leg averages its own mismatch.
 XMS4 top enb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1           ; enable switch, under 1 kOhm
 XR4_1 top r1 vss rppd w=0.5u l=160u                             ; 83 kOhm unit, 16 units above vcm
-XR4_2 r1 r2 vss rppd w=0.5u l=160u
-XR4_3 r2 r3 vss rppd w=0.5u l=160u
-XR4_4 r3 r4 vss rppd w=0.5u l=160u
-XR4_5 r4 r5 vss rppd w=0.5u l=160u
-XR4_6 r5 r6 vss rppd w=0.5u l=160u
-XR4_7 r6 r7 vss rppd w=0.5u l=160u
-XR4_8 r7 r8 vss rppd w=0.5u l=160u
-XR4_9 r8 r9 vss rppd w=0.5u l=160u
-XR4_10 r9 r10 vss rppd w=0.5u l=160u
-XR4_11 r10 r11 vss rppd w=0.5u l=160u
-XR4_12 r11 r12 vss rppd w=0.5u l=160u
-XR4_13 r12 r13 vss rppd w=0.5u l=160u
-XR4_14 r13 r14 vss rppd w=0.5u l=160u
-XR4_15 r14 r15 vss rppd w=0.5u l=160u
-XR4_16 r15 vcm vss rppd w=0.5u l=160u
+XR4_2 r1 r2 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_3 r2 r3 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_4 r3 r4 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_5 r4 r5 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_6 r5 r6 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_7 r6 r7 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_8 r7 r8 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_9 r8 r9 vss rppd w=0.5u l=160u                              ; unit of the group above
+XR4_10 r9 r10 vss rppd w=0.5u l=160u                            ; unit of the group above
+XR4_11 r10 r11 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_12 r11 r12 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_13 r12 r13 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_14 r13 r14 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_15 r14 r15 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_16 r15 vcm vss rppd w=0.5u l=160u                           ; unit of the group above
 XR4_17 vcm r16 vss rppd w=0.5u l=160u                           ; 5 units from vcm to the tap
-XR4_18 r16 r17 vss rppd w=0.5u l=160u
-XR4_19 r17 r18 vss rppd w=0.5u l=160u
-XR4_20 r18 r19 vss rppd w=0.5u l=160u
-XR4_21 r19 tap vss rppd w=0.5u l=160u
+XR4_18 r16 r17 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_19 r17 r18 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_20 r18 r19 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_21 r19 tap vss rppd w=0.5u l=160u                           ; unit of the group above
 XR4_22 tap r20 vss rppd w=0.5u l=160u                           ; 4 units under the tap
-XR4_23 r20 r21 vss rppd w=0.5u l=160u
-XR4_24 r21 r22 vss rppd w=0.5u l=160u
-XR4_25 r22 vss vss rppd w=0.5u l=160u
+XR4_23 r20 r21 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_24 r21 r22 vss rppd w=0.5u l=160u                           ; unit of the group above
+XR4_25 r22 vss vss rppd w=0.5u l=160u                           ; unit of the group above
 XC4 vcm vss cap_cmim w=11.5u l=11.5u                            ; 0.2 pF
 XMP3 p3 vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1               ; mirror unit
 XMS3 vbnc enb p3 vdda sg13_lv_pmos w=1u l=0.13u ng=1            ; minimum-length enable switch
