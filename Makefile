@@ -9,7 +9,7 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic layout test chain-am am-reference crossed signoff clean
+.PHONY: all logic layout test chain-am am-reference crossed overload plots signoff clean
 
 all: logic layout
 
@@ -60,6 +60,24 @@ crossed: logic layout
 		--samples 0 -j $(CROSSED_CORES) --out build/crossed/run > build/crossed/sim.log 2>&1 || true
 	python3 scripts/crossed_corners.py benches/crossed_corners.toml build/crossed/sim.log \
 		--benches "$(CROSSED_BENCHES)" -o doc/crossed_corners.md
+
+# OVERLOAD
+# The record keeps signoff's exit status, so a failed corner is written down
+# as failed and the target still fails.
+SHEET_CORNERS := tt,ss_cold,ff_hot
+OVERLOAD_SIM := signoff sim signoff/pixel.toml overload --corner $(SHEET_CORNERS) --samples 0 -j 2 --out build/overload/run
+
+overload: layout
+	mkdir -p build/overload
+	$(OVERLOAD_SIM) > build/overload/sim.log 2>&1; echo $$? > build/overload/status
+	python3 scripts/overload_report.py build/overload/sim.log --corners $(SHEET_CORNERS) \
+		--command "$(OVERLOAD_SIM)" --status $$(cat build/overload/status) -o doc/overload.md
+	python3 scripts/plot_overload.py build/overload/run/spec --corners $(SHEET_CORNERS) -o doc/overload.png
+
+# PLOTS
+plots: layout
+	signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner $(SHEET_CORNERS) --samples 0 -j 2 --out build/plots/run
+	python3 scripts/plot_spectra.py build/plots/run/spec --corners $(SHEET_CORNERS) --out doc
 
 chain-am: logic
 	signoff sim signoff/pixel.toml chain_am --corner tt

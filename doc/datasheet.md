@@ -1,0 +1,130 @@
+# thz_pixel datasheet
+
+`thz_pixel` is the analog front end of one pixel of a 606 GHz camera on IHP SG13G2. The antenna's RF is rectified by a differential NMOS pair with zero drain bias (resistive self-mixing), and the rectified voltage is amplified by 30 dB in a capacitive-feedback amplifier around a PMOS-input folded-cascode OTA. The output is differential. A dark copy of the detector drives the amplifier's other input, so both inputs see the same source impedance. A bias block mirrors one bench current into every branch and sets the detector's gate bias from a replica. A sequencer in kit standard cells brings the pixel out of power-down and flags when the output is valid.
+
+The amplifier core (OTA, common-mode feedback, input and feedback capacitors, pseudo-resistors and reset switches) is drawn and extracted. The detector, the bias block, the power switch and the logic are schematics.
+
+## Block diagram
+
+```
+ antenna              detector                          amplifier (drawn core)
+          rf_p ──┬── M1 ── d1 ── Rd1 ──┐              ┌── Cin ──┬─[ OTA ]─┬── outp
+                 C1 + Rc1 (g1 to d1)    ├── det ───────┤   Cf, pseudo-R, reset   1 pF
+          rf_n ──┴── M2 ── d2 ── Rd2 ──┘              │   CMFB (DDA)            1 pF
+          vgb ── dark detector (gates on vgb) ── dark ─└── Cin ──┴─────────┴── outn
+ center tap ── vgb ◄── replica ◄── bias ◄── ibias
+ pd, clk ──► wake (vddd) ──► header ──► sequencer (vddd_sw) ──► wake ──► en, rst, ready
+```
+
+The always-on wake logic on `vddd` holds `en`, `rst` and `ready` low in power-down and stops the clock. The counting part of the sequencer sits on `vddd_sw` behind a PMOS header, so it draws nothing while `pd` is high.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vddd | supply | 1.08 to 1.32 V, at the same voltage |
+| vss | ground | common ground and the detector's source |
+| rf_p, rf_n | input | detector gates, to the antenna's terminals |
+| vgb | output | gate bias for the antenna's center tap, decoupled on chip |
+| ibias | input | 250 nA into the pin, open in power-down |
+| pd | input | power-down, active high, asynchronous |
+| clk | input | 1 MHz clock |
+| ready | output | output valid, low in power-down |
+| outp, outn | output | differential output, common mode near 0.4 of vdda |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply (vdda, vddd) | 1.08 to 1.32 V, both at the same voltage |
+| Temperature | 0 to 70 C |
+| Devices | sg13_lv NMOS and PMOS, kit rppd and cap_cmim |
+| Bias current | 250 nA into `ibias` from a source with real compliance (the pin opens in power-down) |
+| Clock | 1 MHz, stopped only in power-down |
+| Antenna | 100 - j75 ohm at 606 GHz, center tap on `vgb` |
+| Load | 1 pF on each output |
+
+We simulate three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch (mc) is 10 samples with fixed seeds at the corners named. Five crossings of these ranges are recorded in `doc/crossed_corners.md`.
+
+## Operation
+
+While `pd` is high every analog branch is off, the reset switches are open and `ready` is low. When `pd` falls, the wake logic synchronises the release to `clk` (2 to 3 cycles) and the sequencer enables the bias for 8 cycles with the amplifier held in reset, releases reset and raises `ready` 6 cycles later. At 1 MHz `ready` rises 17 us after the release, and the output has settled by then at every corner (see wake-up below). The counts are parameters of the sequencer's RTL. Raising `pd` again returns the macro to power-down at once.
+
+In operation the detector's rectified voltage appears on `det` against the dark detector's output, and the amplifier passes it with 30 dB of gain between a high-pass corner near 1 kHz, set by the pseudo-resistors, and a bandwidth of about 140 kHz. The pixel is meant to be read with the RF chopped at 16 kHz, where the gain, noise and NEP below are given.
+
+## Results
+
+Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. The runs are:
+
+- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit d87c632 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`).
+- **Wake-up rerun**: `signoff sim signoff/pixel.toml wakeup --corner C --samples 0` at each corner, after the wake-up deck's operating-point settings were changed. In CI that bench's operating point failed at ss_cold.
+- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`), whose sweeps are drawn below.
+- **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`), recorded in `doc/overload.md`.
+
+| Parameter | Limit | Worst | Range | Corners | Source | Run |
+|---|---|---|---|---|---|---|
+| Responsivity, 606 GHz, 0.4 uW available, open circuit | at least 160 V/W | 513.7 V/W | | tt | schematic | CI |
+| Square law in strong inversion, deviation | at most 30% | 25.67% | | tt | schematic | CI |
+| NEP at 16 kHz (stretch) | at most 500 pW/rtHz | 208.6 pW/rtHz | | tt | extracted | CI |
+| Gain at 16 kHz | 29 to 31 dB | 29.60 dB | 29.60 to 29.87 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz, mismatch | 29 to 31 dB | 29.58 dB | 29.58 to 29.90 dB | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz, amplifier configuration | 29 to 31 dB | 29.60 dB | 29.60 to 29.87 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Bandwidth (-3 dB), 1 pF per output | at least 50 kHz | 140.9 kHz | 140.9 to 154.9 kHz | tt, ss_cold, ff_hot | extracted | CI |
+| High-pass corner (-3 dB) | no row | 1066 Hz | 783 to 1066 Hz | tt, ss_cold, ff_hot | extracted | Plots |
+| Input noise at 16 kHz, detector included | at most 150 nV/rtHz | 121.8 nV/rtHz | 100.2 to 121.8 nV/rtHz | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, differential | at least 60 deg | 101.0 deg | 101.0 to 106.6 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, reset closed | at least 60 deg | 72.6 deg | 72.6 deg over mc, 75.3 deg nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Phase margin, common mode | at least 45 deg | 60.7 deg | 60.7 to 64.3 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Power, vdda and vddd, bench current excluded | at most 18 uW | 13.44 uW | | tt | extracted | CI |
+| Power-down current after a wake cycle | at most 100 nA | 56.5 nA | vdda 15.4, vddd 40.0, ibias 1.0 nA | ff_hot | extracted | CI |
+| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 7.66 us | 5.57 to 7.66 us | tt, ss_cold, ff_hot | extracted | Wake-up rerun |
+| Wake-up, mismatch | at most 20 us | 9.60 us | 6.38 to 9.60 us | tt, 10 mc | extracted | CI |
+| AM output against detector times gain | at most 1 dB | 0.437 dB | 0.399 to 0.437 dB | tt, ss_cold, ff_hot | extracted | CI |
+| AM output step | at least 5 mV | 7.53 mV | 7.53 to 16.91 mV | tt, ss_cold, ff_hot | extracted | CI |
+| AM run against its converged reference | at most 2% | 1.03% | 0.86 to 1.03% | tt, ss_cold, ff_hot | schematic | CI |
+| OTA input DC against Vcm | at most 50 mV | 2.03 mV | 0.67 to 2.03 mV | tt, ss_cold, ff_hot | extracted | CI |
+| Output common mode against Vcm | at most 50 mV | 32.9 mV | 24.3 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Differential step at reset release | at most 2 mV | 1.26 mV | 0.014 to 1.26 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Reset switch on-resistance | at most 5 kOhm | 3.10 kOhm | 0.31 to 3.10 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Overload recovery, input common mode back within 50 mV of Vcm | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
+| Overload excursion of the input common mode from Vcm | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
+
+The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The wake-up figures at tt and ff_hot in the rerun equal those of CI.
+
+## Plots
+
+![Gain against frequency at the three corners](gain.png)
+
+![Input-referred noise at the three corners](noise.png)
+
+The two sweeps come from `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`, drawn by `scripts/plot_spectra.py`). Their benches are the chain and noise decks with a wider sweep and no rows, and they agree with CI at 16 kHz. The input noise falls roughly as 1/f up to a few tens of kilohertz and reaches its floor of 75 to 87 nV/rtHz near 400 kHz. At 16 kHz (dotted) it is 100 to 122 nV/rtHz. Beyond the bandwidth it rises again.
+
+![Overload recovery at the three corners](overload.png)
+
+The overload plot comes from the chosen-step runs of `make overload`, drawn by `scripts/plot_overload.py`.
+
+![Wake-up, ready and power-down again at tt](wakeup.png)
+
+![One AM period at tt](chain_am.png)
+
+The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.py`.
+
+![Drawn amplifier core](thz_amplifier_layout.png)
+
+## Limits of use
+
+- The 606 GHz figures lie beyond the range over which the kit's device models are validated. Responsivity, square law and NEP are therefore estimates from the detector's schematic, and should be measured before they are relied on.
+- The macro has no power-on reset. The wake logic's synchroniser is cleared only by `pd`, so `pd` must be high while the supplies ramp.
+- A strong signal moves the amplifier's input operating point. A 100 mV detector step chopped at 16 kHz for 1 ms asks for about 3 V of differential output, and the pseudo-resistors rectify its edges, so the OTA input common mode rises by up to 172 mV over Vcm. Once the chopping stops it takes 518 to 646 us (ff_hot worst) to come back within 50 mV of Vcm, and it approaches Vcm slowly after that. The headroom is designed for an input within 50 mV of Vcm, so readings taken within 0.65 ms of such an overload are not covered by the results above. We have not simulated whether a reset pulse shortens the recovery. Each figure agreed within 0.7 us and 0.3 mV with a run at a quarter of the time step (`doc/overload.md`).
+- The `ibias` source must have real compliance, because the pin opens in power-down.
+- Noise figures come from `.noise` with the reset switches open. ngspice has no periodic noise analysis, so the clock, which keeps running while the pixel is awake, is absent from them. The AM run simulates the clocked pixel in transient, where the devices are silent.
+- The extraction holds capacitance only. No wire resistance or inductance of the core is simulated.
+
+### Open items
+
+These items stand in `signoff/pending`.
+
+- The 16 kHz gain is 29.60 dB at ff_hot (29.60 to 29.87 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.10 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
+- The OTA reaches about 59 dB of open-loop gain, not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
+- Headroom at ss_cold with the OTA input at Vcm plus 50 mV was checked once with a scratch deck on the schematic (91 to 138 mV of margin over the saturation voltages), not with a project bench.
+- The detector's 606 GHz run extrapolates from 100 and 200 steps a period and agreed within 0.8% against 200 and 400 steps. No run at a quarter of the step (400 and 800) was made.
