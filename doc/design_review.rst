@@ -131,7 +131,7 @@ The first-cut netlists, benches and waveforms were read at a design review, back
      - low
      - A 100 mV detector step chopped at 16 kHz for 1 ms lifts the OTA input common mode, which recovers with about 3.4 ms.
      - None in the circuit. The recovery is measured and stated with the datasheet.
-     - Not built yet; listed in ``signoff/pending``.
+     - ``make overload`` (bench ``overload``, recorded in ``doc/overload.md``): on the extracted core the common mode comes back within 50 mV of Vcm 518 to 646 us after the chopping, each corner confirmed at a quarter of the step. The first cut's 3.4 ms was not reproduced with the 50 mV band.
    * - P1
      - medium
      - A bypass inside the detector would put a 53 ns pole on the open ``det`` that every 606 GHz run would have to settle.

@@ -89,7 +89,7 @@ Every figure names the corners it covers and the netlist it comes from. "Extract
 | Overload recovery, input common mode back within 50 mV of Vcm | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
 | Overload excursion of the input common mode from Vcm | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
 
-The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The wake-up figures at tt and ff_hot in the rerun equal those of CI.
+The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The wake-up figures at tt and ff_hot in the rerun equal those of CI.
 
 ## Plots
 
@@ -127,4 +127,3 @@ These items stand in `signoff/pending`.
 - The 16 kHz gain is 29.60 dB at ff_hot (29.60 to 29.87 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.10 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
 - The OTA reaches about 59 dB of open-loop gain, not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
 - Headroom at ss_cold with the OTA input at Vcm plus 50 mV was checked once with a scratch deck on the schematic (91 to 138 mV of margin over the saturation voltages), not with a project bench.
-- The detector's 606 GHz run extrapolates from 100 and 200 steps a period and agreed within 0.8% against 200 and 400 steps. No run at a quarter of the step (400 and 800) was made.
