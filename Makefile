@@ -9,7 +9,7 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic layout test chain-am am-reference crossed signoff clean
+.PHONY: all logic layout test chain-am am-reference am-long crossed signoff clean
 
 all: logic layout
 
@@ -68,6 +68,10 @@ chain-am: logic
 am-reference:
 	rm -rf build/am_reference
 	python3 scripts/am_reference.py --out build/am_reference --doc doc/am_reference.md
+
+# Long AM records and band-pass SNR on the real-number model, written to doc/am_long.md
+am-long:
+	python3 scripts/am_long.py --doc doc/am_long.md
 
 signoff: logic
 	signoff run signoff/pixel.toml

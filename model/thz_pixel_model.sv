@@ -2,39 +2,42 @@
 `timescale 1ns/1ps
 
 module thz_pixel_model #(
-    // Defaults are first estimates, to be replaced by the model bench's tt figures
+    // The analog defaults are the model bench's figures at tt (signoff sim
+    // signoff/pixel.toml model --corner tt, run folder build/sim_model_tt),
+    // and the responsivity is detector_rf's at tt in the clean-clone run.
     parameter real    STEP_NS          = 50.0,
     parameter integer NOISE_SEED       = 1,
-    parameter real    NOISE_SCALE      = 1.0,      // 0 for a noiseless run
+    parameter real    NOISE_SCALE      = 1.0,          // 0 for a noiseless run
     parameter integer BIAS_CYCLES      = 8,
     parameter integer SETTLE_CYCLES    = 6,
 
     // detector
-    parameter real    RESPONSIVITY_VPW = 513.7,    // rectified voltage over available power, det falls
-    parameter real    DETECTOR_R_OHM   = 105.0e3,  // at det
-    parameter real    DETECTOR_C_F     = 40.0e-15, // det to ground besides Cin
-    parameter real    DETECTOR_NOISE   = 42.0e-9,  // V/rtHz at 16 kHz, open circuit
-    parameter real    DARK_NOISE       = 42.0e-9,  // V/rtHz at 16 kHz, the dark copy on inn
+    parameter real    RESPONSIVITY_VPW = 513.7,        // det falls by this times the available power
+    parameter real    DETECTOR_R_OHM   = 107.19e3,     // at det
+    parameter real    DETECTOR_C_F     = 81.50e-15,    // det to ground besides Cin
+    parameter real    DETECTOR_NOISE   = 42.26e-9,     // V/rtHz at 16 kHz, open circuit
+    parameter real    DARK_NOISE       = 42.26e-9,     // V/rtHz at 16 kHz, the dark copy on inn
 
     // amplifier, per side
-    parameter real    CIN_F            = 2.39e-12,
-    parameter real    CF_F             = 70.0e-15,
-    parameter real    CGATE_F          = 250.0e-15,
-    parameter real    PSEUDO_R_OHM     = 20.0e9,
-    parameter real    PSEUDO_NOISE     = 1.0e-15,  // A/rtHz of one pseudo-resistor
-    parameter real    OTA_GAIN         = 890.0,    // differential, at low frequency
-    parameter real    OTA_POLE1_HZ     = 7.0e3,
-    parameter real    OTA_POLE2_HZ     = 40.0e6,
-    parameter real    OTA_NOISE        = 60.0e-9,  // V/rtHz at 16 kHz, differential, referred to the gates
+    parameter real    CIN_F            = 2421.82e-15,
+    parameter real    CF_F             = 76.43e-15,    // with the switches and wiring
+    parameter real    CGATE_F          = 824.17e-15,   // gate to ground, mostly the input pair
+    parameter real    PSEUDO_R_OHM     = 2.3791e9,     // gate to output
+    parameter real    GATE_LEAK_OHM    = 1.8790e9,     // gate to the tail, the input pair's gate current
+    parameter real    PSEUDO_NOISE     = 6.266e-15,    // A/rtHz into one gate
+    parameter real    OTA_GAIN         = 1408.4,       // differential, at low frequency
+    parameter real    OTA_POLE1_HZ     = 5522.7,
+    parameter real    OTA_POLE2_HZ     = 11.041e6,
+    parameter real    OTA_NOISE        = 49.21e-9,     // V/rtHz at 16 kHz, differential, at the gates
 
     // bias and supplies
-    parameter real    VDDA_V           = 1.2,
-    parameter real    VCM_V            = 0.47,
-    parameter real    VGB_V            = 0.43,
-    parameter real    TAU_BIAS_NS      = 400.0,
-    parameter real    TAU_VGB_NS       = 600.0,
-    parameter real    ACTIVE_CURRENT_A = 11.5e-6,  // vdda and ibias, awake
-    parameter real    PD_CURRENT_A     = 30.0e-9
+    parameter real    VDDA_V           = 1.2000,
+    parameter real    VCM_V            = 0.4722,       // output common mode
+    parameter real    VGB_V            = 0.3780,
+    parameter real    TAU_BIAS_NS      = 1508.8,       // en to 63% of the output common mode
+    parameter real    TAU_VGB_NS       = 1645.3,       // en to 63% of vgb
+    parameter real    ACTIVE_CURRENT_A = 11.2548e-6,   // vdda and ibias, awake
+    parameter real    PD_CURRENT_A     = 1.8277e-9     // vdda, vddd and ibias in power-down
 ) (
     input  real  rf_power_w,
     input  logic pd,
@@ -48,10 +51,12 @@ module thz_pixel_model #(
 
     localparam real PI    = 3.14159265358979;
     localparam real STEP  = STEP_NS * 1.0e-9;
+    localparam real CDET  = DETECTOR_C_F + CIN_F;
     localparam real CGSUM = CIN_F + CF_F + CGATE_F;
 
-    // Each first-order lag is discretised exactly: x += (target - x) * (1 - exp(-T/tau)).
-    localparam real INPUT_LAG = 1.0 - $exp(-STEP / (DETECTOR_R_OHM * (CIN_F + DETECTOR_C_F)));
+    // Each lag is discretised exactly, x += (target - x) * (1 - exp(-T/tau)),
+    // with its inputs held over the step.
+    localparam real INPUT_LAG = 1.0 - $exp(-STEP / (DETECTOR_R_OHM * CDET));
     localparam real POLE1_LAG = 1.0 - $exp(-2.0 * PI * OTA_POLE1_HZ * STEP);
     localparam real POLE2_LAG = 1.0 - $exp(-2.0 * PI * OTA_POLE2_HZ * STEP);
     localparam real BIAS_LAG  = 1.0 - $exp(-STEP_NS / TAU_BIAS_NS);
@@ -77,15 +82,17 @@ module thz_pixel_model #(
     );
 
     // STATE
+    // Differential quantities: det minus dark, gatep minus gaten, outp minus outn.
     integer seed = NOISE_SEED;
     real bias    = 0.0;  // bias currents and Vcm, fraction of final
     real gate    = 0.0;  // vgb, fraction of final
-    real emf     = 0.0;  // rectified voltage, det minus dark, with their noise
-    real det     = 0.0;  // after the input pole
-    real charge  = 0.0;  // on the gates beside Cin and Cf, differential
-    real vg      = 0.0;  // gatep - gaten
+    real emf     = 0.0;  // rectified voltage with the detectors' noise
+    real qdet    = 0.0;  // charge on det, its wire and Cin's det plate
+    real qgate   = 0.0;  // charge on the gates, Cin's, Cf's and the pair's plates
+    real det     = 0.0;
+    real vg      = 0.0;
     real stage1  = 0.0;  // OTA after its first pole
-    real vout    = 0.0;  // outp - outn
+    real vout    = 0.0;
     real vcm     = 0.0;
 
     function automatic real white(input real density);
@@ -115,25 +122,41 @@ module thz_pixel_model #(
             gate = 0.0;
         end
 
-        // DETECTOR AND INPUT POLE
+        // DETECTOR
         // det and the dark copy add their thermal noise in power.
         emf = -RESPONSIVITY_VPW * rf_power_w
               + white($sqrt(DETECTOR_NOISE * DETECTOR_NOISE + DARK_NOISE * DARK_NOISE));
-        det += (emf - det) * INPUT_LAG;
+
+        // NODES
+        // det and the gates are coupled by Cin, and Cf couples the gates to
+        // the outputs (gatep to outn, so to -vout).
+        //   CDET * det - CIN * vg = qdet
+        //   -CIN * det + CGSUM * vg = qgate - CF * vout
+        // In reset the switches tie each gate to its output, so vg and vout
+        // are zero and the gates' charge follows det.
+        if (!en || rst) begin
+            vg = 0.0;
+            det = qdet / CDET;
+            qgate = -CIN_F * det;
+        end else begin
+            det = (CGSUM * qdet + CIN_F * (qgate - CF_F * vout)) / (CDET * CGSUM - CIN_F * CIN_F);
+            vg  = (CIN_F * det + qgate - CF_F * vout) / CGSUM;
+        end
+
+        // CHARGING
+        // The detector's resistance charges det towards the rectified voltage.
+        // The pseudo-resistors pull the gates towards -vout, which sets the
+        // high-pass, and the input pair's gate current pulls them to the tail.
+        qdet += (CDET * emf - CIN_F * vg - qdet) * INPUT_LAG;
+        qgate += STEP * ((-vout - vg) / PSEUDO_R_OHM - vg / GATE_LEAK_OHM
+                         + white($sqrt(2.0) * PSEUDO_NOISE));
 
         // AMPLIFIER
-        // The gates hold Cin * det + Cf * (outn - outp) + charge over their whole
-        // capacitance. The pseudo-resistors move the charge towards the outputs,
-        // which sets the high-pass, and the OTA's two poles close the loop one
-        // step late, which is far above its crossover.
+        // The OTA's two poles close the loop one step late, far above its crossover.
         if (!en || rst) begin
-            charge = -CIN_F * det;
-            vg = 0.0;
             stage1 = 0.0;
             vout = 0.0;
         end else begin
-            vg = (CIN_F * det - CF_F * vout + charge) / CGSUM;
-            charge += STEP * ((-vout - vg) / PSEUDO_R_OHM + white($sqrt(2.0) * PSEUDO_NOISE));
             stage1 += (OTA_GAIN * (vg + white(OTA_NOISE)) - stage1) * POLE1_LAG;
             vout += (stage1 - vout) * POLE2_LAG;
         end

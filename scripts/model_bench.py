@@ -1,0 +1,361 @@
+"""Model bench: the real-number model's parameters from block runs, its 16 kHz gain against the transistors'.
+
+Every parameter comes from the project's own small decks (benches/model_*.sp) at the corner that
+signoff hands over. The model then runs in Icarus on a 16 kHz tone, at its time step and at a
+quarter of it, and the front end runs on transistors at 16 kHz for the comparison.
+"""
+
+import json
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+import spice_run
+import spice_table
+from spice_table import TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = {name: ROOT / f"benches/model_{name}.sp" for name in ("detector", "caps", "ota", "settle", "leakage", "chain")}
+SOURCES = [ROOT / "rtl/thz_wake.sv", ROOT / "rtl/thz_sequencer.sv", ROOT / "model/thz_pixel_model.sv"]
+
+TONE_HZ = 16e3
+STEP_NS = 50.0
+WIRE_F = 5e-15                  # CWDET, det's wire estimate in the front end
+RESPONSIVITY_VPW = 513.7        # detector_rf at tt in the clean-clone sign-off run; no gain figure uses it
+TONE_POWER_W = 1e-6
+SAMPLE_NS = 250.0
+TONE_PERIODS = 32
+NOISE_RECORD_S = 16e-3
+NOISE_SEGMENT_S = 1e-3
+NOISE_BAND_HZ = 4e3
+MAX_STEP_DISAGREEMENT_DB = 0.05
+MAX_SETTLE_DISAGREEMENT = 0.03  # relative, transistor settling at a quarter of the step
+SETTLE_STEPS_NS = (20.0, 5.0)
+EN_AT, RELEASE_AT, STEP_AT = 1e-6, 9e-6, 15e-6   # benches/model_settle.sp
+STEP_WINDOW = 8e-6
+
+
+# MODEL'S EQUATIONS
+
+def response(parameters, frequency):
+    """Transfer of the model's equations from the rectified voltage to the output at frequency (Hz).
+
+    det takes the rectified voltage through the detector's resistance and holds its own
+    capacitance and Cin to the gates. The gates hold Cin, Cf to the outputs with the
+    pseudo-resistor, and their own capacitance and leakage, and the OTA gives A(f) times
+    their voltage.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    p = parameters
+    ota = p["OTA_GAIN"] / ((1 + s / (2 * math.pi * p["OTA_POLE1_HZ"])) * (1 + s / (2 * math.pi * p["OTA_POLE2_HZ"])))
+    source = 1 / p["DETECTOR_R_OHM"]
+    coupling = s * p["CIN_F"]
+    det = source + s * p["DETECTOR_C_F"] + coupling
+    gates = coupling + (1 / p["PSEUDO_R_OHM"] + s * p["CF_F"]) * (1 + ota) + s * p["CGATE_F"] + 1 / p["GATE_LEAK_OHM"]
+    gate_voltage = coupling * source / det / (gates - coupling**2 / det)
+    return ota * gate_voltage
+
+
+def band_edges(parameters):
+    """Lower and upper -3 dB frequencies (Hz) of the model's response about its peak."""
+    frequency = np.logspace(-1, 8, 1801)
+    gain = np.abs(response(parameters, frequency))
+    peak = int(np.argmax(gain))
+    level = gain[peak] / math.sqrt(2)
+    below = np.nonzero(gain[:peak] < level)[0]
+    above = np.nonzero(gain[peak:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise TableError("the model's response has no band edge between 0.1 Hz and 100 MHz")
+    low = below[-1]
+    high = peak + above[0]
+
+    def edge(a, b):
+        fraction = (gain[a] - level) / (gain[a] - gain[b])
+        return float(10 ** (math.log10(frequency[a]) + fraction * (math.log10(frequency[b]) - math.log10(frequency[a]))))
+
+    return edge(low + 1, low), edge(high - 1, high)
+
+
+def input_noise(parameters, frequency=TONE_HZ):
+    """The densities that the model adds in power, referred to its input (V/rtHz)."""
+    p = parameters
+    omega = 2 * math.pi * frequency
+    gates = (p["CIN_F"] + p["CF_F"] + p["CGATE_F"]) / p["CIN_F"]
+    pseudo = math.sqrt(2) * p["PSEUDO_NOISE"] / (omega * p["CIN_F"])
+    return math.sqrt(p["DETECTOR_NOISE"] ** 2 + p["DARK_NOISE"] ** 2 + (p["OTA_NOISE"] * gates) ** 2 + pseudo**2)
+
+
+# ICARUS
+
+def testbench(parameters, mode, step_ns, settle_s, record_s, power_w=TONE_POWER_W):
+    """A testbench around the model with the given parameters.
+
+    mode is tone (a 16 kHz sine on the power), noise (no power), step (power on 2 us after
+    ready) or am (the power keyed on and off at 16 kHz, with noise).
+    """
+    settings = {"STEP_NS": step_ns, "NOISE_SCALE": 0.0 if mode in ("tone", "step") else 1.0, **parameters}
+    overrides = ",\n        ".join(f".{name}({value!r})" for name, value in sorted(settings.items()))
+    power = {
+        "tone": f"{power_w!r} * (1.0 + $sin(2.0 * 3.14159265358979 * {TONE_HZ!r} * $realtime * 1.0e-9))",
+        "noise": "0.0",
+        "step": f"(stepped ? {power_w!r} : 0.0)",
+        "am": f"(keyed ? {power_w!r} : 0.0)",
+    }[mode]
+    return f"""`timescale 1ns/1ps
+module model_tb;
+    real rf_power_w, outp, outn, vgb, supply_current_a;
+    logic pd, clk, ready, stepped, keyed;
+    integer record;
+
+    thz_pixel_model #(
+        {overrides}
+    ) dut (
+        .rf_power_w(rf_power_w), .pd(pd), .clk(clk), .ready(ready),
+        .outp(outp), .outn(outn), .vgb(vgb), .supply_current_a(supply_current_a)
+    );
+
+    // The step comes 2 us after ready.
+    initial begin
+        @(posedge ready);
+        #{"2000 stepped = 1'b1" if mode == "step" else "0"};
+    end
+
+    initial clk = 1'b0;
+    always #500 clk = ~clk;
+    initial keyed = 1'b0;
+    always #({0.5e9 / TONE_HZ!r}) keyed = ~keyed;
+    always #({step_ns / 4!r}) rf_power_w = {power};
+
+    initial begin
+        stepped = 1'b0;
+        rf_power_w = 0.0;
+        pd = 1'b1;
+        record = $fopen("model_{mode}.txt");
+        $fdisplay(record, "time vout emf ready");
+        #5002 pd = 1'b0;
+        @(posedge ready);
+        $fdisplay(record, "# ready_ns %0.3f", $realtime);
+        #({settle_s * 1e9!r});
+        repeat ({int(round(record_s * 1e9 / SAMPLE_NS))}) begin
+            #({SAMPLE_NS!r});
+            $fdisplay(record, "%.12e %.12e %.12e %0d", $realtime * 1.0e-9, outp - outn, dut.emf, ready);
+        end
+        $fclose(record);
+        $finish;
+    end
+endmodule
+"""
+
+
+def icarus(parameters, mode, step_ns, settle_s, record_s, folder, power_w=TONE_POWER_W):
+    """Run the model in Icarus and return its table as {time, vout, emf} and the time of ready (s)."""
+    name = f"model_{mode}_{int(round(step_ns * 1000))}ps"
+    bench = Path(folder) / f"{name}.sv"
+    bench.write_text(testbench(parameters, mode, step_ns, settle_s, record_s, power_w))
+    binary = Path(folder) / f"{name}.vvp"
+    table = Path(folder) / f"model_{mode}.txt"
+    table.unlink(missing_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES), str(bench)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise TableError(f"iverilog failed on {bench.name}: {(compiled.stderr or compiled.stdout).strip()[:300]}")
+    ran = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "error" in (ran.stdout + ran.stderr).lower():
+        raise TableError(f"vvp failed on {bench.name}")
+    return read_model_table(table, record_s)
+
+
+def read_model_table(path, record_s):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path.name}: the model wrote no table")
+    lines = path.read_text().splitlines()
+    ready = [line.split()[2] for line in lines if line.startswith("# ready_ns")]
+    if len(ready) != 1:
+        raise TableError(f"{path.name}: ready rose {len(ready)} times, not once")
+    if lines[0].split() != ["time", "vout", "emf", "ready"]:
+        raise TableError(f"{path.name}: no header")
+    rows = [line for line in lines[1:] if not line.startswith("#")]
+    expected = int(round(record_s * 1e9 / SAMPLE_NS))
+    if len(rows) != expected:
+        raise TableError(f"{path.name}: {len(rows)} rows, not {expected}")
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows])
+    except ValueError:
+        raise TableError(f"{path.name}: a row is not numbers") from None
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise TableError(f"{path.name}: a row is cut short or not finite")
+    if np.any(data[:, 3] != 1):
+        raise TableError(f"{path.name}: ready fell during the record")
+    return {"time": data[:, 0], "vout": data[:, 1], "emf": data[:, 2]}, float(ready[0]) * 1e-9
+
+
+def model_gain(record):
+    """Gain (dB) and phase (deg) from the rectified tone to the output."""
+    output, output_phase = model_fit.sine_fit(record["time"], record["vout"], TONE_HZ)
+    source, source_phase = model_fit.sine_fit(record["time"], record["emf"], TONE_HZ)
+    if source == 0:
+        raise TableError("the model's rectified voltage carries no tone")
+    phase = math.degrees(math.remainder(output_phase - source_phase, 2 * math.pi))
+    return 20 * math.log10(output / source), phase
+
+
+# TRANSISTOR BLOCKS
+
+def settling(table, tstep_ns):
+    """Bias, vgb and amplifier settling figures from benches/model_settle.sp's table."""
+    time, vout, vcm, vgb, supply = (table[name] for name in ("time", "vout", "vcm", "vgb", "supply"))
+    before_release = time <= RELEASE_AT - 0.1e-6
+    window = (time >= STEP_AT - tstep_ns * 1e-9) & (time <= STEP_AT + STEP_WINDOW)
+    steady = (time >= RELEASE_AT + 3e-6) & (time <= STEP_AT - 0.1e-6)
+    peak = vout[window][np.argmax(np.abs(vout[window] - vout[window][0]))]
+    return {
+        "vcm_v": float(vcm[before_release][-1]),
+        "vgb_v": float(vgb[before_release][-1]),
+        "tau_bias_ns": 1e9 * model_fit.crossing_time(time[before_release], vcm[before_release], EN_AT),
+        "tau_vgb_ns": 1e9 * model_fit.crossing_time(time[before_release], vgb[before_release], EN_AT),
+        "settle_us": 1e6 * model_fit.crossing_time(time[window], vout[window], STEP_AT, final=peak),
+        "active_current_ua": 1e6 * float(np.mean(supply[steady])),
+    }
+
+
+def block_figures(run, parameters):
+    found = {}
+    log = run("detector")
+    for name in ("detector_r_kohm", "detector_c_ff", "dark_r_kohm", "dark_c_ff", "detector_noise_nv", "dark_noise_nv"):
+        found[name] = spice_run.printed(log, name)
+
+    log = run("caps")
+    for name in ("cin_ff", "cf_ff", "cgate_ff", "cinput_ff", "pseudo_r_gohm", "gate_leak_gohm"):
+        found[name] = spice_run.printed(log, name)
+    for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_leak_gohm"):
+        if found[name] <= 0:
+            raise TableError(f"{name} = {found[name]:.4g} is not positive")
+
+    folder = spice_table.run_folder()
+    log = run("ota", {"cf": f"{found['cf_ff']:.4f}f"})
+    table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im", "open_re", "open_im"], min_rows=50)
+    gain = table["gain_re"] + 1j * table["gain_im"]
+    dc, found["ota_pole1_hz"], found["ota_pole2_hz"] = model_fit.open_loop(table["frequency"], gain)
+    found["ota_gain_db"] = 20 * math.log10(dc)
+    found["ota_gbw_mhz"] = dc * found["ota_pole1_hz"] * 1e-6
+    opened = np.abs(table["open_re"] + 1j * table["open_im"])
+    at_tone = float(np.exp(np.interp(math.log(TONE_HZ), np.log(table["frequency"]), np.log(opened))))
+    drive = spice_run.printed(log, "drive_noise_nv")
+    gate = spice_run.printed(log, "gate_noise_nv")
+    gate_referred = drive / at_tone
+    if gate_referred <= gate:
+        raise TableError("the OTA's output noise is less than what the gates carry")
+    found["ota_noise_nv"] = math.sqrt(gate_referred**2 - gate**2)
+    gates_f = (found["cin_ff"] + found["cf_ff"] + found["cgate_ff"]) * 1e-15
+    found["pseudo_noise_fa"] = 1e15 * gate * 1e-9 * 2 * math.pi * TONE_HZ * gates_f / math.sqrt(2)
+
+    runs = []
+    for step in SETTLE_STEPS_NS:
+        run("settle", {"tstep": f"{step}n"}, suffix=f"_{int(step)}ns")
+        table = spice_table.read(folder / "model_settle.txt", ["time", "vout", "vcm", "vgb", "supply"], min_rows=500)
+        runs.append(settling(table, step))
+    for name in ("tau_bias_ns", "tau_vgb_ns", "settle_us"):
+        coarse, fine = runs[0][name], runs[1][name]
+        if abs(coarse - fine) > MAX_SETTLE_DISAGREEMENT * abs(fine):
+            raise TableError(f"{name} reads {coarse:.4g} at {SETTLE_STEPS_NS[0]} ns and {fine:.4g} at {SETTLE_STEPS_NS[1]} ns")
+    found.update(runs[1])
+
+    log = run("leakage", includes="logic")
+    found["pd_current_na"] = spice_run.printed(log, "pd_current_na")
+    if found["pd_current_na"] <= 0:
+        raise TableError("the power-down current is not positive")
+
+    log = run("chain")
+    found["transistor_gain_db"] = spice_run.printed(log, "transistor_gain_db")
+    found["transistor_phase_deg"] = spice_run.printed(log, "transistor_phase_deg")
+    return found
+
+
+def model_parameters(found, vdd):
+    return {
+        "RESPONSIVITY_VPW": RESPONSIVITY_VPW,
+        "DETECTOR_R_OHM": found["detector_r_kohm"] * 1e3,
+        "DETECTOR_C_F": (found["detector_c_ff"] + found["cinput_ff"]) * 1e-15 + WIRE_F,
+        "DETECTOR_NOISE": found["detector_noise_nv"] * 1e-9,
+        "DARK_NOISE": found["dark_noise_nv"] * 1e-9,
+        "CIN_F": found["cin_ff"] * 1e-15,
+        "CF_F": found["cf_ff"] * 1e-15,
+        "CGATE_F": found["cgate_ff"] * 1e-15,
+        "PSEUDO_R_OHM": found["pseudo_r_gohm"] * 1e9,
+        "GATE_LEAK_OHM": found["gate_leak_gohm"] * 1e9,
+        "PSEUDO_NOISE": found["pseudo_noise_fa"] * 1e-15,
+        "OTA_GAIN": 10 ** (found["ota_gain_db"] / 20),
+        "OTA_POLE1_HZ": found["ota_pole1_hz"],
+        "OTA_POLE2_HZ": found["ota_pole2_hz"],
+        "OTA_NOISE": found["ota_noise_nv"] * 1e-9,
+        "VDDA_V": vdd,
+        "VCM_V": found["vcm_v"],
+        "VGB_V": found["vgb_v"],
+        "TAU_BIAS_NS": found["tau_bias_ns"],
+        "TAU_VGB_NS": found["tau_vgb_ns"],
+        "ACTIVE_CURRENT_A": found["active_current_ua"] * 1e-6,
+        "PD_CURRENT_A": found["pd_current_na"] * 1e-9,
+    }
+
+
+def figures(folder):
+    header, netlist = spice_run.environment()
+    deck_parameters = spice_run.overrides(os.environ)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise TableError("SIGNOFF_VDD is not set")
+    logic = [spice_run.standard_cells(header)]
+
+    def run(name, extra=None, includes=(), suffix=""):
+        text = spice_run.compose(DECKS[name], header, netlist, "model", {**deck_parameters, **(extra or {})},
+                                 logic if includes == "logic" else ())
+        return spice_run.simulate(f"model_{name}{suffix}", text, folder)
+
+    found = block_figures(run, deck_parameters)
+    parameters = model_parameters(found, vdd)
+    (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
+
+    # MODEL RUNS
+    settle = max(0.2e-3, 10 * parameters["PSEUDO_R_OHM"] * parameters["CF_F"])
+    tone_record = TONE_PERIODS / TONE_HZ
+    gains = [model_gain(icarus(parameters, "tone", step, settle, tone_record, folder)[0]) for step in (STEP_NS, STEP_NS / 4)]
+    if abs(gains[0][0] - gains[1][0]) > MAX_STEP_DISAGREEMENT_DB:
+        raise TableError(f"the model's gain reads {gains[0][0]:.4f} dB at {STEP_NS} ns and {gains[1][0]:.4f} dB at a quarter")
+
+    noise, _ = icarus(parameters, "noise", STEP_NS, settle, NOISE_RECORD_S, folder)
+    output_density = model_fit.density(noise["time"], noise["vout"], TONE_HZ, NOISE_BAND_HZ, NOISE_SEGMENT_S)
+
+    step, ready = icarus(parameters, "step", STEP_NS, 0.0, STEP_WINDOW + 8e-6, folder)
+    step_at = ready + 2e-6
+    window = step["time"] >= step_at - SAMPLE_NS * 1e-9
+    peak = step["vout"][window][np.argmax(np.abs(step["vout"][window]))]
+    model_settle = model_fit.crossing_time(step["time"][window], step["vout"][window], step_at, final=peak)
+
+    low, high = band_edges(parameters)
+    gain_db, phase = gains[0]
+    figures = {
+        "gain_error_db": abs(gain_db - found["transistor_gain_db"]),
+        "model_gain_db": gain_db,
+        "model_gain_quarter_step_db": gains[1][0],
+        "transistor_gain_db": found["transistor_gain_db"],
+        "model_phase_deg": phase,
+        "transistor_phase_deg": found["transistor_phase_deg"],
+        "model_bandwidth_khz": high / 1e3,
+        "model_highpass_hz": low,
+        "model_noise_nv": 1e9 * output_density / 10 ** (gain_db / 20),
+        "model_noise_sum_nv": 1e9 * input_noise(parameters),
+        "model_settle_us": 1e6 * model_settle,
+        "model_ready_us": 1e6 * ready - 5.002,
+    }
+    figures.update(found)
+    return figures
+
+
+if __name__ == "__main__":
+    spice_table.main(figures)
