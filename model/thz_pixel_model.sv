@@ -130,8 +130,8 @@ module thz_pixel_model #(
         // NODES
         // det and the gates are coupled by Cin, and Cf couples the gates to
         // the outputs (gatep to outn, so to -vout).
-        //   CDET * det - CIN * vg = qdet
-        //   -CIN * det + CGSUM * vg = qgate - CF * vout
+        //   CDET * det - CIN_F * vg = qdet
+        //   -CIN_F * det + CGSUM * vg = qgate - CF_F * vout
         // In reset the switches tie each gate to its output, so vg and vout
         // are zero and the gates' charge follows det.
         if (!en || rst) begin
@@ -152,7 +152,7 @@ module thz_pixel_model #(
                          + white($sqrt(2.0) * PSEUDO_NOISE));
 
         // AMPLIFIER
-        // The OTA's two poles close the loop one step late, far above its crossover.
+        // The loop closes one step (50 ns) late, a few degrees at its crossover.
         if (!en || rst) begin
             stage1 = 0.0;
             vout = 0.0;

@@ -36,6 +36,7 @@ MAX_STEP_DISAGREEMENT_DB = 0.05
 MAX_SETTLE_DISAGREEMENT = 0.03  # relative, transistor settling at a quarter of the step
 SETTLE_STEPS_NS = (20.0, 5.0)
 EN_AT, RELEASE_AT, STEP_AT = 1e-6, 9e-6, 15e-6   # benches/model_settle.sp
+RELEASE_NS = 5502.0
 STEP_WINDOW = 8e-6
 
 
@@ -136,7 +137,8 @@ module model_tb;
         pd = 1'b1;
         record = $fopen("model_{mode}.txt");
         $fdisplay(record, "time vout emf ready");
-        #5002 pd = 1'b0;
+        // pd falls 2 ns after a rising clock edge, the slowest phase.
+        #{RELEASE_NS!r} pd = 1'b0;
         @(posedge ready);
         $fdisplay(record, "# ready_ns %0.3f", $realtime);
         #({settle_s * 1e9!r});
@@ -224,7 +226,7 @@ def settling(table, tstep_ns):
     }
 
 
-def block_figures(run, parameters):
+def block_figures(run, folder):
     found = {}
     log = run("detector")
     for name in ("detector_r_kohm", "detector_c_ff", "dark_r_kohm", "dark_c_ff", "detector_noise_nv", "dark_noise_nv"):
@@ -237,7 +239,6 @@ def block_figures(run, parameters):
         if found[name] <= 0:
             raise TableError(f"{name} = {found[name]:.4g} is not positive")
 
-    folder = spice_table.run_folder()
     log = run("ota", {"cf": f"{found['cf_ff']:.4f}f"})
     table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im", "open_re", "open_im"], min_rows=50)
     gain = table["gain_re"] + 1j * table["gain_im"]
@@ -317,7 +318,7 @@ def figures(folder):
                                  logic if includes == "logic" else ())
         return spice_run.simulate(f"model_{name}{suffix}", text, folder)
 
-    found = block_figures(run, deck_parameters)
+    found = block_figures(run, Path(folder))
     parameters = model_parameters(found, vdd)
     (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
 
@@ -351,7 +352,7 @@ def figures(folder):
         "model_noise_nv": 1e9 * output_density / 10 ** (gain_db / 20),
         "model_noise_sum_nv": 1e9 * input_noise(parameters),
         "model_settle_us": 1e6 * model_settle,
-        "model_ready_us": 1e6 * ready - 5.002,
+        "model_ready_us": 1e6 * ready - RELEASE_NS * 1e-3,
     }
     figures.update(found)
     return figures

@@ -214,3 +214,19 @@ def test_model_table_reads_and_refuses(tmp_path):
         model_bench.read_model_table(path, 1e-6)
     with pytest.raises(TableError):
         model_bench.read_model_table(tmp_path / "missing.txt", 1e-6)
+
+
+# MODEL IN ICARUS
+
+def test_model_defaults_give_the_tt_gain_and_wake_up(tmp_path):
+    # build/sim_model_tt read 29.73 dB at 16 kHz with the parameters that are now the defaults
+    record, _ = model_bench.icarus({}, "tone", 50.0, 2e-3, 32 / 16e3, tmp_path)
+    gain, _ = model_bench.model_gain(record)
+    assert gain == pytest.approx(29.73, abs=0.02)
+    _, ready = model_bench.icarus({}, "step", 50.0, 0.0, 4e-6, tmp_path)
+    assert 16e-6 < ready - model_bench.RELEASE_NS * 1e-9 < 18e-6
+
+
+def test_model_refuses_a_wrong_parameter(tmp_path):
+    with pytest.raises(TableError):
+        model_bench.icarus({"NO_SUCH_PARAMETER": 1.0}, "tone", 50.0, 0.0, 32 / 16e3, tmp_path)
