@@ -22,9 +22,9 @@ vmeas_ibias ibias_src ibias 0
 * PIXEL
 xpix vdda vddd 0 rf_p rf_n vgb ibias pd clk ready outp outn thz_pixel
 xantenna rf_p rf_n vgb bench_antenna emf=0
-cload_p outp 0 1p
-cload_n outn 0 1p
-cload_ready ready 0 1p
+cload_p outp 0 1p                  ; the specification's load
+cload_n outn 0 1p                  ; matches cload_p
+cload_ready ready 0 1p             ; logic output load
 
 * CLOCK AND POWER-DOWN
 vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)

@@ -22,8 +22,8 @@ vinn inn 0 dc 0 ac 0.5 180
 xibias ibias 0 bench_ibias
 xbias vdda 0 ibias en vgb vcm vbp vbpc vbnc vbn vpr thz_bias
 xamp vdda 0 inp inn outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 1p                   ; the specification's load
+cloadn outn 0 1p                   ; matches cloadp
 
 * LOOP OPENED
 xibias_open ibias_open 0 bench_ibias
