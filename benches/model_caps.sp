@@ -4,7 +4,8 @@ model_caps: input, feedback and gate capacitance of the drawn core, and its pseu
 * inn on sources at the detectors' DC level. The loop is then closed at DC
 * through the pseudo-resistors and open at AC. A differential test voltage
 * on the inputs and then on the outputs gives the capacitors from the input
-* currents and the gates' voltage.
+* currents and the gates' voltage, and the gates' noise gives their current
+* noise.
 .include ../cells/thz_front_end.sp
 .include ../benches/bench_sources.sp
 
@@ -101,5 +102,12 @@ let pseudo_r_gohm = 1e-9/feedback
 let gate_leak_gohm = 1e-9/($conductance - feedback)
 echo "pseudo_r_gohm = $&pseudo_r_gohm"
 echo "gate_leak_gohm = $&gate_leak_gohm"
+
+* GATE NOISE AT 16 KHZ
+* With every port held, the gates' noise voltage is the current noise of
+* the pseudo-resistors and the pair's gate leakage over the gates' admittance.
+noise v(xamp.gatep, xamp.gaten) vinp lin 1 16k 16k
+let gate_noise_nv = onoise_spectrum*1e9
+echo "gate_noise_nv = $&gate_noise_nv"
 .endc
 .end

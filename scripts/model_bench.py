@@ -233,28 +233,19 @@ def block_figures(run, folder):
         found[name] = spice_run.printed(log, name)
 
     log = run("caps")
-    for name in ("cin_ff", "cf_ff", "cgate_ff", "cinput_ff", "pseudo_r_gohm", "gate_leak_gohm"):
+    for name in ("cin_ff", "cf_ff", "cgate_ff", "cinput_ff", "pseudo_r_gohm", "gate_leak_gohm", "gate_noise_nv"):
         found[name] = spice_run.printed(log, name)
-    for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_leak_gohm"):
+    for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_leak_gohm", "gate_noise_nv"):
         if found[name] <= 0:
             raise TableError(f"{name} = {found[name]:.4g} is not positive")
 
-    log = run("ota", {"cf": f"{found['cf_ff']:.4f}f"})
-    table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im", "open_re", "open_im"], min_rows=50)
+    log = run("ota")
+    table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im"], min_rows=50)
     gain = table["gain_re"] + 1j * table["gain_im"]
     dc, found["ota_pole1_hz"], found["ota_pole2_hz"] = model_fit.open_loop(table["frequency"], gain)
     found["ota_gain_db"] = 20 * math.log10(dc)
     found["ota_gbw_mhz"] = dc * found["ota_pole1_hz"] * 1e-6
-    opened = np.abs(table["open_re"] + 1j * table["open_im"])
-    at_tone = float(np.exp(np.interp(math.log(TONE_HZ), np.log(table["frequency"]), np.log(opened))))
-    drive = spice_run.printed(log, "drive_noise_nv")
-    gate = spice_run.printed(log, "gate_noise_nv")
-    gate_referred = drive / at_tone
-    if gate_referred <= gate:
-        raise TableError("the OTA's output noise is less than what the gates carry")
-    found["ota_noise_nv"] = math.sqrt(gate_referred**2 - gate**2)
-    gates_f = (found["cin_ff"] + found["cf_ff"] + found["cgate_ff"]) * 1e-15
-    found["pseudo_noise_fa"] = 1e15 * gate * 1e-9 * 2 * math.pi * TONE_HZ * gates_f / math.sqrt(2)
+    found["amplifier_noise_uv"] = spice_run.printed(log, "output_noise_uv")
 
     runs = []
     for step in SETTLE_STEPS_NS:
@@ -278,8 +269,37 @@ def block_figures(run, folder):
     return found
 
 
+def gate_current_noise(found, frequency=TONE_HZ):
+    """Current noise (A/rtHz) into one gate, from the gates' noise voltage with every port held."""
+    admittance = abs(1e-9 / found["pseudo_r_gohm"] + 1e-9 / found["gate_leak_gohm"]
+                     + 2j * math.pi * frequency * (found["cin_ff"] + found["cf_ff"] + found["cgate_ff"]) * 1e-15)
+    return found["gate_noise_nv"] * 1e-9 * admittance / math.sqrt(2)
+
+
+def amplifier_noise_gains(parameters, frequency=TONE_HZ):
+    """Output noise per unit of the OTA's gate-referred noise and per unit of current into the gates.
+
+    The inputs are held, as in benches/model_ota.sp.
+    """
+    s = 2j * math.pi * frequency
+    p = parameters
+    ota = p["OTA_GAIN"] / ((1 + s / (2 * math.pi * p["OTA_POLE1_HZ"])) * (1 + s / (2 * math.pi * p["OTA_POLE2_HZ"])))
+    feedback = 1 / p["PSEUDO_R_OHM"] + s * p["CF_F"]
+    gates = feedback + s * (p["CIN_F"] + p["CGATE_F"]) + 1 / p["GATE_LEAK_OHM"]
+    return abs(ota * gates / (gates + feedback * ota)), abs(ota / (gates + feedback * ota))
+
+
+def ota_noise(parameters, output_noise):
+    """The OTA's gate-referred density that, with the gates' current noise, gives the output noise."""
+    voltage, current = amplifier_noise_gains(parameters)
+    rest = output_noise**2 - 2 * (current * parameters["PSEUDO_NOISE"]) ** 2
+    if rest <= 0:
+        raise TableError("the gates' current noise alone exceeds the amplifier's output noise")
+    return math.sqrt(rest) / voltage
+
+
 def model_parameters(found, vdd):
-    return {
+    parameters = {
         "RESPONSIVITY_VPW": RESPONSIVITY_VPW,
         "DETECTOR_R_OHM": found["detector_r_kohm"] * 1e3,
         "DETECTOR_C_F": (found["detector_c_ff"] + found["cinput_ff"]) * 1e-15 + WIRE_F,
@@ -290,11 +310,10 @@ def model_parameters(found, vdd):
         "CGATE_F": found["cgate_ff"] * 1e-15,
         "PSEUDO_R_OHM": found["pseudo_r_gohm"] * 1e9,
         "GATE_LEAK_OHM": found["gate_leak_gohm"] * 1e9,
-        "PSEUDO_NOISE": found["pseudo_noise_fa"] * 1e-15,
+        "PSEUDO_NOISE": gate_current_noise(found),
         "OTA_GAIN": 10 ** (found["ota_gain_db"] / 20),
         "OTA_POLE1_HZ": found["ota_pole1_hz"],
         "OTA_POLE2_HZ": found["ota_pole2_hz"],
-        "OTA_NOISE": found["ota_noise_nv"] * 1e-9,
         "VDDA_V": vdd,
         "VCM_V": found["vcm_v"],
         "VGB_V": found["vgb_v"],
@@ -303,6 +322,8 @@ def model_parameters(found, vdd):
         "ACTIVE_CURRENT_A": found["active_current_ua"] * 1e-6,
         "PD_CURRENT_A": found["pd_current_na"] * 1e-9,
     }
+    parameters["OTA_NOISE"] = ota_noise(parameters, found["amplifier_noise_uv"] * 1e-6)
+    return parameters
 
 
 def figures(folder):
@@ -320,6 +341,8 @@ def figures(folder):
 
     found = block_figures(run, Path(folder))
     parameters = model_parameters(found, vdd)
+    found["ota_noise_nv"] = parameters["OTA_NOISE"] * 1e9
+    found["gate_noise_fa"] = parameters["PSEUDO_NOISE"] * 1e15
     (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
 
     # MODEL RUNS

@@ -195,6 +195,31 @@ def test_input_noise_adds_in_power():
     assert model_bench.input_noise(ota) == pytest.approx(10e-9 * (2400 + 80 + 800) / 2400, rel=1e-9)
 
 
+def test_noise_gains_of_an_ideal_amplifier():
+    voltage, current = model_bench.amplifier_noise_gains(PARAMETERS, 16e3)
+    assert voltage == pytest.approx((2400 + 80 + 800) / 80, rel=0.01)
+    assert current == pytest.approx(1 / (2 * math.pi * 16e3 * 80e-15), rel=0.01)
+
+
+def test_ota_noise_takes_out_the_gate_current():
+    voltage, current = model_bench.amplifier_noise_gains(PARAMETERS, 16e3)
+    quiet = {**PARAMETERS, "PSEUDO_NOISE": 0.0}
+    assert model_bench.ota_noise(quiet, 41 * 60e-9) == pytest.approx(41 * 60e-9 / voltage, rel=1e-9)
+    noisy = {**PARAMETERS, "PSEUDO_NOISE": 5e-15}
+    output = math.hypot(voltage * 60e-9, math.sqrt(2) * current * 5e-15)
+    assert model_bench.ota_noise(noisy, output) == pytest.approx(60e-9, rel=1e-6)
+    with pytest.raises(TableError):
+        model_bench.ota_noise(noisy, 0.5 * math.sqrt(2) * current * 5e-15)
+
+
+def test_gate_current_noise_known_answer():
+    found = {"pseudo_r_gohm": 1e30, "gate_leak_gohm": 1e30, "cin_ff": 2000.0, "cf_ff": 100.0, "cgate_ff": 900.0,
+             "gate_noise_nv": 20.0}
+    expected = 20e-9 * 2 * math.pi * 16e3 * 3e-12 / math.sqrt(2)
+    assert model_bench.gate_current_noise(found) == pytest.approx(expected, rel=1e-9)
+    assert model_bench.gate_current_noise({**found, "gate_noise_nv": 40.0}) == pytest.approx(2 * expected, rel=1e-9)
+
+
 # MODEL TABLES
 
 def test_model_table_reads_and_refuses(tmp_path):
