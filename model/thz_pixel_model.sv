@@ -24,11 +24,11 @@ module thz_pixel_model #(
     parameter real    CGATE_F          = 824.17e-15,   // gate to ground, mostly the input pair
     parameter real    PSEUDO_R_OHM     = 2.3791e9,     // gate to output
     parameter real    GATE_LEAK_OHM    = 1.8790e9,     // gate to the tail, the input pair's gate current
-    parameter real    PSEUDO_NOISE     = 6.266e-15,    // A/rtHz into one gate
+    parameter real    PSEUDO_NOISE     = 5.258e-15,    // A/rtHz into one gate
     parameter real    OTA_GAIN         = 1408.4,       // differential, at low frequency
     parameter real    OTA_POLE1_HZ     = 5522.7,
     parameter real    OTA_POLE2_HZ     = 11.041e6,
-    parameter real    OTA_NOISE        = 49.21e-9,     // V/rtHz at 16 kHz, differential, at the gates
+    parameter real    OTA_NOISE        = 61.09e-9,     // V/rtHz at 16 kHz, differential, at the gates
 
     // bias and supplies
     parameter real    VDDA_V           = 1.2000,
