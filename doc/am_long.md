@@ -12,9 +12,9 @@ The model is linear, so the noisy run less its twin is the noise alone. Its dens
 
 | Available power (nW) | Rectified fundamental (uV) | Output fundamental (uV) | Output noise (uV/rtHz) | SNR in 1 kHz (dB) |
 |---|---|---|---|---|
-| 0.1 | 0.0327 | 1.00 | 2.917 | -42.3 |
-| 1 | 0.3270 | 10.03 | 2.917 | -22.3 |
-| 10 | 3.2704 | 100.26 | 2.917 | -2.3 |
-| 100 | 32.7040 | 1002.63 | 2.917 | 17.7 |
+| 0.1 | 0.0327 | 1.00 | 3.197 | -43.1 |
+| 1 | 0.3270 | 10.03 | 3.197 | -23.1 |
+| 10 | 3.2704 | 100.26 | 3.197 | -3.1 |
+| 100 | 32.7040 | 1002.63 | 3.197 | 16.9 |
 
-The record at 1 nW was repeated with the model's time step cut from 50 ns to 12.5 ns, which draws other noise samples: it read -21.6 dB against -22.3 dB.
+The record at 1 nW was repeated with the model's time step cut from 50 ns to 12.5 ns, which draws other noise samples: it read -22.5 dB against -23.1 dB.
