@@ -152,7 +152,10 @@ module thz_pixel_model #(
                          + white($sqrt(2.0) * PSEUDO_NOISE));
 
         // AMPLIFIER
-        // The loop closes one step (50 ns) late, a few degrees at its crossover.
+        // With the nodes above this loop gives (Cin/Cf)/(1 + 1/(A(f) beta)),
+        // beta = Cf/(Cin + Cf + Cgate), between the input pole and the
+        // high-pass. It closes one step (50 ns) late, a few degrees at its
+        // crossover.
         if (!en || rst) begin
             stage1 = 0.0;
             vout = 0.0;
