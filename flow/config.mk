@@ -1,0 +1,46 @@
+# ORFS design configuration of the sequencer; scripts/sequencer_flow.py sets
+# DESIGN_CONFIG, WORK_HOME and NUM_CORES.
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export DESIGN_NAME = thz_control
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/thz_wake.sv \
+                       $(PROJECT_ROOT)/rtl/thz_sequencer.sv \
+                       $(PROJECT_ROOT)/rtl/thz_control.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/thz_control.sdc
+
+# read_slang defines SYNTHESIS, which selects the kit's clock gate and
+# isolation cells in thz_wake.
+export SYNTH_HDL_FRONTEND = slang
+
+# TIMING CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# CELLS
+# The same cells as the synthesis that the transistor benches simulate.
+# Decap cells leak, so the rows are filled with fill cells only.
+export DONT_USE_CELLS += sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 \
+                         sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2 \
+                         sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 \
+                         sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# FLOORPLAN AND ROUTING
+# The stock power grid's TopMetal straps need a core near 60 um wide.
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 20 20 80 80
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(PROJECT_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL    = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# CLOCK TREE
+# The kit's Liberty allows a fanout of 8, which binds the clock tree too.
+# No dummy load is inserted: the flow's final timing-path image hangs on its
+# unconnected output, and it would only add clock load and leakage.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -sink_clustering_size 8 -distance_between_buffers 100 \
+                  -dont_use_dummy_load
