@@ -28,7 +28,9 @@ module sequencer_tb;
     logic ready;
     real  outp, outn, vgb, supply_current_a;
 
-    thz_pixel_model dut (
+    // The bands judge the settling, which the output's own noise (near 1 mV
+    // rms) would hide, so the model runs noiseless.
+    thz_pixel_model #(.NOISE_SCALE(0.0)) dut (
         .rf_power_w       (rf_power_w),
         .pd               (pd),
         .clk              (clk),
@@ -52,7 +54,7 @@ module sequencer_tb;
     task automatic check(input string name, input bit passed, input string detail);
         checks++;
         if (passed) begin
-            $display("check pass %s", name);
+            $display("check pass %s %s", name, detail);
         end else begin
             failures++;
             $display("check FAIL %s %s", name, detail);
