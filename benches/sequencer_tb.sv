@@ -161,6 +161,7 @@ module sequencer_tb;
         pd = 1'b0;
         mark_release();
         illegal = 0;
+        illegal_state = OFF;
         taken = 0;
         recording = 1'b1;
     endtask
@@ -168,10 +169,11 @@ module sequencer_tb;
     task automatic power_down(input string label, input real length);
         pd = 1'b1;
         awake_in_pd = 0;
+        awake_state = ISOLATED;
         counter_kept = 1'b0;
         #(length);
         check({label, "_power_down"}, awake_in_pd == 0 && !counter_kept,
-              $sformatf("state %b seen %0d times, counter kept %0d", awake_state, awake_in_pd, counter_kept));
+              $sformatf("%0d samples not isolated (last %b), counter kept %0d", awake_in_pd, awake_state, counter_kept));
     endtask
 
     task automatic wait_for_state(input logic [2:0] wanted, output bit found);
@@ -202,12 +204,12 @@ module sequencer_tb;
               $sformatf("en rose %0d times, on edge %0d after release, %.1f ns after it",
                         en_rises, en_edge - release_edge, en_time - release_time));
         check({label, "_bias_cycles"}, rst_falls == 1 && rst_edge - en_edge == bias_cycles,
-              $sformatf("rst fell %0d times, %0d cycles after en, not %0d", rst_falls, rst_edge - en_edge, bias_cycles));
+              $sformatf("rst fell %0d times, %0d cycles after en, parameter %0d", rst_falls, rst_edge - en_edge, bias_cycles));
         check({label, "_settle_cycles"}, ready_rises == 1 && ready_edge - rst_edge == settle_cycles,
-              $sformatf("ready rose %0d times, %0d cycles after rst fell, not %0d",
+              $sformatf("ready rose %0d times, %0d cycles after rst fell, parameter %0d",
                         ready_rises, ready_edge - rst_edge, settle_cycles));
         check({label, "_states"}, illegal == 0 && en_falls == 0 && ready_falls == 0 && !off_edge,
-              $sformatf("%0d samples in state %b, en fell %0d and ready fell %0d times, change off a clock edge %0d",
+              $sformatf("%0d samples out of the table (last %b), en fell %0d and ready fell %0d times, change off a clock edge %0d",
                         illegal, illegal_state, en_falls, ready_falls, off_edge));
 
         early = 0;
@@ -268,8 +270,9 @@ module sequencer_tb;
             #(glitch_delays[index]);
             pd = 1'b1;
             awake_in_pd = 0;
+            awake_state = ISOLATED;
             #(GLITCH);
-            check({label, "_isolated"}, awake_in_pd == 0, $sformatf("state %b seen during the pulse", awake_state));
+            check({label, "_isolated"}, awake_in_pd == 0, $sformatf("%0d samples not isolated (last %b)", awake_in_pd, awake_state));
             release_pd();
             judge_wake(label);
             power_down(label, POWER_DOWN);

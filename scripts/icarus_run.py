@@ -30,7 +30,7 @@ def simulate(name, sources, top, folder):
     if missing:
         raise BenchError(f"missing source: {', '.join(missing)}")
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)

@@ -45,7 +45,7 @@ TB_OUTPUT = """\
 sequencer BIAS_CYCLES 8 SETTLE_CYCLES 6
 check pass start_power_down
 check pass release_1ns_sync
-check FAIL release_1ns_settle_cycles ready rose 1 times, 5 cycles after rst fell, not 6
+check FAIL release_1ns_settle_cycles ready rose 1 times, 5 cycles after rst fell, parameter 6
 check pass release_1ns_ready_in_band
 summary checks=4 failures=1
 benches/sequencer_tb.sv:277: $finish called at 596007500 (1ps)
@@ -55,11 +55,11 @@ benches/sequencer_tb.sv:277: $finish called at 596007500 (1ps)
 def test_bench_output_is_read():
     checks, failed = sequencer_tb.results(TB_OUTPUT)
     assert checks == 4
-    assert failed == [("release_1ns_settle_cycles", "ready rose 1 times, 5 cycles after rst fell, not 6")]
+    assert failed == [("release_1ns_settle_cycles", "ready rose 1 times, 5 cycles after rst fell, parameter 6")]
 
 
 def test_passing_bench_has_no_failures():
-    text = TB_OUTPUT.replace("check FAIL release_1ns_settle_cycles ready rose 1 times, 5 cycles after rst fell, not 6",
+    text = TB_OUTPUT.replace("check FAIL release_1ns_settle_cycles ready rose 1 times, 5 cycles after rst fell, parameter 6",
                              "check pass release_1ns_settle_cycles").replace("failures=1", "failures=0")
     assert sequencer_tb.results(text) == (4, [])
 
@@ -79,6 +79,20 @@ def test_bench_output_that_does_not_add_up_fails(case):
     }[case]
     with pytest.raises(BenchError):
         sequencer_tb.results(text)
+
+
+# Recorded from scripts/sequencer_tb.py on the clean logic and with
+# tests/faults/early_ready.patch applied.
+
+def test_recorded_bench_output_is_read():
+    assert sequencer_tb.results((CASES / "sequencer_tb.log").read_text()) == (80, [])
+
+
+def test_recorded_fault_output_lists_the_settle_counts():
+    checks, failed = sequencer_tb.results((CASES / "sequencer_tb_early_ready.log").read_text())
+    assert checks == 80
+    assert len(failed) == 12
+    assert all(name.endswith("_settle_cycles") and "5 cycles after rst fell, parameter 6" in detail for name, detail in failed)
 
 
 # RESET TEST
