@@ -118,7 +118,8 @@ module sequencer_tb;
 
     // SAMPLES
     // Outputs are sampled between the clock edges and the model's steps, so
-    // that the zero-delay order inside a time step never shows.
+    // that the zero-delay order inside a time step never shows. States are
+    // compared with !==, so that an unknown output counts as a wrong one.
     bit  recording = 1'b0;
     int  taken;
     bit  ready_at [SAMPLES];
@@ -134,14 +135,14 @@ module sequencer_tb;
         #(SAMPLE_OFFSET);
         forever begin
             if (pd) begin
-                if (state != ISOLATED) begin
+                if (state !== ISOLATED) begin
                     awake_in_pd++;
                     awake_state = state;
                 end
-                if (dut.sequencer.count != 0)
+                if (dut.sequencer.count !== 0)
                     counter_kept = 1'b1;
             end else begin
-                if (state != OFF && state != BIAS && state != SETTLE && state != READY) begin
+                if (state !== OFF && state !== BIAS && state !== SETTLE && state !== READY) begin
                     illegal++;
                     illegal_state = state;
                 end
@@ -173,7 +174,7 @@ module sequencer_tb;
         counter_kept = 1'b0;
         #(length);
         check({label, "_power_down"}, awake_in_pd == 0 && !counter_kept,
-              $sformatf("%0d samples not isolated (last %b), counter kept %0d", awake_in_pd, awake_state, counter_kept));
+              $sformatf("%0d samples not isolated (last %b), counter left uncleared %0d", awake_in_pd, awake_state, counter_kept));
     endtask
 
     task automatic wait_for_state(input logic [2:0] wanted, output bit found);
@@ -182,7 +183,7 @@ module sequencer_tb;
         while (waited < WAIT_LIMIT && !found) begin
             #(SAMPLE_STEP);
             waited += SAMPLE_STEP;
-            found = state == wanted;
+            found = state === wanted;
         end
     endtask
 
