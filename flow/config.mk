@@ -21,8 +21,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # CELLS
-# The same cells as the synthesis that the transistor benches simulate.
-# Decap cells leak, so the rows are filled with fill cells only.
+# Kept out as in the synthesis that the transistor benches simulate: scan and
+# two-output flops, delay cells and drive strengths above 1. Decap cells
+# leak, so the rows are filled with fill cells only.
 export DONT_USE_CELLS += sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 \
                          sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2 \
                          sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 \
