@@ -64,3 +64,20 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 - **A global step cap made the AM run too slow.** A 0.4 ns cap over the whole run cost about 37 minutes a corner, and a tighter trtol gave uneven steps and worse accuracy. Fix: a step guide of three 1 fF capacitors driven in three phases at 500 MHz while the envelope is high, which holds the trapezoidal step near 0.43 ns with the carrier on and lets it grow to 5 ns with it off.
 - **The command bench found no kit cells.** signoff puts only the listed cells into a command bench's netlist, so the transient deck had no standard cells. Fix: the bench includes the kit's standard-cell SPICE, found from the models that the header loads.
 - **The AM run lost its baseline.** With the or2 clock gate ready rises one cycle later (17 us after the release), which left only 3.0 us of baseline between ready and the carrier, under the tenth of a half period that the measurement asks for. Fix: the carrier starts at 24 us. With the extracted core the AM comparison then read 0.44 dB at ff_hot (a run whose figures were recomputed from its table with the baseline check relaxed, outside the project).
+
+## Model, sequencer and flow
+
+### Model
+- **Bandwidth and high-pass wrong in the first model** (187 kHz and 1.9 kHz at tt). The OTA's gain, taken with the loop opened by inductors, lacked the real load and read 0.7 dB high; the detector's pole was treated as separate from the gates, which Cin ties together; and the input pair's gate leakage, about half of the gates' 10 Hz conductance, was counted as pseudo-resistor. Fix: A(f) is taken with the loop closed, as outputs over gates, the det and gate network is solved exactly, and the conductance is split with a second 10 Hz run driven from the outputs.
+- **The model diverged in reset.** Solving the coupled nodes with the old gate charge grew by a factor of 2.4 a step. Fix: the gates are held at zero while reset is asserted.
+- **Model noise about 10% under chain_noise.** The OTA's noise measured with the loop opened read about 15% low. Fix: the OTA's noise comes from the core's own output noise with the loop closed, less the gate current noise measured with every port held.
+
+### Sequencer and flow
+- **Stock power grid stopped the floorplan** (PDN-0185) when the core was sized from utilisation. Fix: a 100 um die and a 60 um core.
+- **The flow hung on its last timing image** at the unconnected output of the clock tree's dummy load. Fix: the tree is built with `-dont_use_dummy_load`.
+- **pd left the synchroniser's first stage unconstrained.** Fix: a zero input delay on pd with a max delay that ignores clock latency, and no hold check on it.
+- **The RTL sequencer stayed unknown after a time-zero power-down.** The synchroniser clears on the rising edge of pd, so pd high from its declaration gave no edge (2,697 unknown samples in the reset test; the gate netlists gave none because the kit's flops clear on the level). Fix: the logic benches start pd unknown and raise it after time zero; the datasheet tells the model's users to do the same.
+
+### Overload
+- **ngspice's meas refuses a noise sweep**, and the figure came out as none while the run still ended well. Fix: the noise-spectrum deck reads its point by index, and the overload and plot reports check every corner's figures themselves.
+- **The first cut's 3.4 ms overload recovery was not reproduced.** With the 50 mV band the extracted core recovers in 518 to 646 us; 6 ms after the chopping the common mode still sits 5.6 to 7.2 mV above Vcm, so a tighter band gives a much longer figure.
