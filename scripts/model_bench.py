@@ -134,11 +134,13 @@ module model_tb;
     initial begin
         stepped = 1'b0;
         rf_power_w = 0.0;
-        pd = 1'b1;
+        // pd rises after time zero, because the synchroniser clears on its
+        // edge, and falls 2 ns after a rising clock edge, the slowest phase.
+        pd = 1'bx;
         record = $fopen("model_{mode}.txt");
         $fdisplay(record, "time vout emf ready");
-        // pd falls 2 ns after a rising clock edge, the slowest phase.
-        #{RELEASE_NS!r} pd = 1'b0;
+        #1 pd = 1'b1;
+        #{RELEASE_NS - 1!r} pd = 1'b0;
         @(posedge ready);
         $fdisplay(record, "# ready_ns %0.3f", $realtime);
         #({settle_s * 1e9!r});

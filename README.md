@@ -88,7 +88,7 @@ The core is mirror-symmetric about its vertical axis, with the gatep half of the
 
 ## Use
 
-The tools are ngspice, Yosys, Icarus Verilog, Magic, Python 3 with NumPy and pytest (matplotlib for the plots, KLayout's Python module for the layout plot), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
+The tools are ngspice, Yosys, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for the plots, KLayout's Python module for the layout plot), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which is required. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -97,6 +97,9 @@ The tools are ngspice, Yosys, Icarus Verilog, Magic, Python 3 with NumPy and pyt
 | `make chain-am` | the whole-pixel AM run at tt |
 | `make am-reference` | the AM run's convergence check at every corner, written to `doc/am_reference.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, written to `doc/crossed_corners.md` |
+| `make am-long` | 200 AM periods with noise on the real-number model, band-pass SNR written to `doc/am_long.md` |
+| `make overload` | the overload recovery at the three corners, written to `doc/overload.md` and `doc/overload.png` |
+| `make plots` | the gain and noise sweeps at the three corners, drawn into `doc/gain.png` and `doc/noise.png` |
 | `bash .ci/run` | installs what it needs, builds, runs the tests and then `signoff run` on `signoff/amplifier.toml` and `signoff/pixel.toml` |
 
 ## Layout of the repository
@@ -105,11 +108,13 @@ The tools are ngspice, Yosys, Icarus Verilog, Magic, Python 3 with NumPy and pyt
 |---|---|
 | cells | one SPICE subcircuit a file: leaf cells, the amplifier core, the front end and the pixel |
 | layout | the Magic script of the amplifier core |
-| rtl | the wake logic and the sequencer in SystemVerilog |
-| benches | ngspice decks, one a bench, the bench sources, and the crossed corners' configuration |
+| rtl | the wake logic, the sequencer and the wrapper that the place-and-route flow takes, in SystemVerilog |
+| model | the pixel's real-number model in SystemVerilog |
+| flow | the stock OpenROAD flow's configuration, constraints and timing script for the logic |
+| benches | ngspice decks, one a bench, the bench sources, the logic testbenches, and the crossed corners' configuration |
 | scripts | synthesis, netlist conversion, the measurement code that the benches run, plots and reports |
 | signoff | the two configurations, the locked limits and the list of open items |
 | tests | pytest tests and the planted faults |
-| doc | the design review table, the failure notes, the AM and crossed-corner records and the plots |
+| doc | the datasheet, the design review table, the failure notes, the AM, long-AM, overload and crossed-corner records, and the plots |
 
 `build/` holds generated files: `make` synthesises the logic into `build/thz_wake.sp` and `build/thz_sequencer.sp`, which the pixel includes, and writes the core's GDS under `build/layout/`.
