@@ -266,7 +266,7 @@ module sequencer_tb;
             release_pd();
             if (glitch_states[index] != OFF) begin
                 wait_for_state(glitch_states[index], found);
-                check({label, "_reached"}, found, "the state never came");
+                check({label, "_reached"}, found, found ? "state reached" : "the state never came");
             end
             #(glitch_delays[index]);
             pd = 1'b1;

@@ -48,7 +48,16 @@ We simulate three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passi
 
 ## Operation
 
-While `pd` is high every analog branch is off, the reset switches are open and `ready` is low. When `pd` falls, the wake logic synchronises the release to `clk` (2 to 3 cycles) and the sequencer enables the bias for 8 cycles with the amplifier held in reset, releases reset and raises `ready` 6 cycles later. At 1 MHz `ready` rises 17 us after the release, and the output has settled by then at every corner (see wake-up below). The counts are parameters of the sequencer's RTL. Raising `pd` again returns the macro to power-down at once.
+While `pd` is high every analog branch is off, the reset switches are open and `ready` is low. When `pd` falls, the wake logic synchronises the release to `clk` and the sequencer steps through its states:
+
+| State | en | rst | ready | Leaves after |
+|---|---|---|---|---|
+| off | 0 | 1 | 0 | `pd` low and synchronised (2 to 3 cycles) |
+| bias | 1 | 1 | 0 | 8 cycles (`BIAS_CYCLES`) |
+| settle | 1 | 0 | 0 | 6 cycles (`SETTLE_CYCLES`) |
+| ready | 1 | 0 | 1 | `pd` high |
+
+At 1 MHz `ready` rises 17 us after a release just after a rising clock edge, and the output has settled by then at every corner (see wake-up below). Raising `pd` returns the macro to power-down at once, from any state, and a `pd` pulse of 200 ns is enough to restart the sequence. `en`, `rst` and `ready` leave the always-on wake logic through isolation gates, so they are low in power-down.
 
 In operation the detector's rectified voltage appears on `det` against the dark detector's output, and the amplifier passes it with 30 dB of gain between a high-pass corner near 1 kHz, set by the pseudo-resistors, and a bandwidth of about 140 kHz. The pixel is meant to be read with the RF chopped at 16 kHz, where the gain, noise and NEP below are given.
 
