@@ -30,17 +30,16 @@ The amplifier core (`thz_amplifier`: OTA, CMFB, input and feedback capacitors, p
 
 ## Results
 
-The figures below come from the sign-off run that `bash .ci/run` made on a clean clone of commit d87c632 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`, 2026-12-20), except the wake-up at ss_cold. Every pixel bench simulates the amplifier core from its extracted layout (capacitance only) and the detector, bias block, power switch and logic as schematics; the 606 GHz figures are the detector's own schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), and mc is 10 mismatch samples at the corners named.
+The figures below come from the sign-off run that `bash .ci/run` made on a clean clone of commit 68564a2 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`, 2026-12-20). Both configurations ended SIGNOFF PASS, with every row met and the three planted faults caught. Every pixel bench simulates the amplifier core from its extracted layout (capacitance only) and the detector, bias block, power switch and logic as schematics; the 606 GHz figures are the detector's own schematic, and the model's figures come from the real-number model in Icarus. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), and mc is 10 mismatch samples at the corners named. The logic's rows sit at tt because no analog corner bears on them; the flow times its own slow and fast Liberty corners.
 
-In that run the wake-up bench's operating point failed at ss_cold (see `doc/failures.md`), so the pixel configuration ended SIGNOFF FAIL on that one item. The wake-up deck was then given ngspice's default gmin and more DC iterations, and the three wake-up corners were rerun with `signoff sim signoff/pixel.toml wakeup --corner C --samples 0`; those figures are marked rerun. The amplifier configuration ended SIGNOFF PASS. The rows still open are listed in `signoff/pending`.
-
-| Row | Limit | Worst | Where | Range | Netlist |
+| Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
 | Responsivity, 606 GHz, 0.4 uW | at least 160 V/W | 513.7 V/W | tt | | detector schematic |
 | Square law, strong inversion | at most 30% | 25.67% | tt | | detector schematic |
 | NEP, 16 kHz (stretch) | at most 500 pW/rtHz | 208.6 pW/rtHz | tt | | core extracted |
 | Gain, 16 kHz | 29 to 31 dB | 29.60 dB | ff_hot | 29.60 to 29.87 dB | core extracted |
 | Gain, mc (own row) | 29 to 31 dB | 29.58 dB | ff_hot | 29.58 to 29.90 dB | core extracted |
+| Gain with the OTA input 50 mV over Vcm (own row) | 29 to 31 dB | 29.57 dB | ff_hot | 29.57 to 29.83 dB; 29.81 to 29.86 dB over mc at ss_cold | core extracted |
 | Core gain, amplifier configuration | 29 to 31 dB | 29.60 dB | ff_hot | 29.60 to 29.87 dB | core extracted |
 | Bandwidth | at least 50 kHz | 140.9 kHz | ff_hot | 140.9 to 154.9 kHz | core extracted |
 | Input noise, 16 kHz | at most 150 nV/rtHz | 121.8 nV/rtHz | ff_hot | 100.2 to 121.8 nV/rtHz | core extracted |
@@ -49,30 +48,39 @@ In that run the wake-up bench's operating point failed at ss_cold (see `doc/fail
 | Phase margin, common mode | at least 45 deg | 60.7 deg | ff_hot | 60.7 to 64.3 deg | core extracted |
 | Power | at most 18 uW | 13.44 uW | tt | | core extracted |
 | Power-down current after a wake cycle | at most 100 nA | 56.5 nA | ff_hot | vdda 15.4, vddd 40.0, ibias 1.0 nA | core extracted |
-| Wake-up (rerun) | at most 20 us | 7.66 us | ss_cold | 5.57 to 7.66 us; tt and ff_hot equal the clean-clone run | core extracted |
-| Wake-up, mc at tt | at most 20 us | 9.60 us | tt | 6.38 to 9.60 us | core extracted |
+| Wake-up | at most 20 us | 7.66 us | ss_cold | 5.57 to 7.66 us | core extracted |
+| Wake-up, mc at tt | at most 20 us | 9.61 us | tt | 6.38 to 9.61 us | core extracted |
 | AM output against detector times gain | at most 1 dB | 0.437 dB | ff_hot | 0.399 to 0.437 dB | core extracted |
 | AM output step | at least 5 mV | 7.53 mV | ff_hot | 7.53 to 16.91 mV | core extracted |
 | AM reference error (own row) | at most 2% | 1.03% | ff_hot | 0.86 to 1.03% | detector schematic |
+| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.027 dB | ss_cold | 0.024 to 0.027 dB | model against core extracted |
+| Sequencer bench, failed checks | 0 | 0 | tt | 80 checks (at least 20) | RTL with the model |
+| Reset test, unknown outputs | 0 | 0 | tt | RTL and gate netlists | Icarus |
+| Flow, setup slack (5% derate) | at least 0 ns | 299.3 ns | slow | 299.7 ns at fast | stock OpenROAD flow |
+| Flow, hold slack (5% derate) | at least 0 ns | 0.109 ns | fast | 0.332 ns at slow | stock OpenROAD flow |
+| Flow, routing violations | 0 | 0 | | | stock OpenROAD flow |
 | OTA input DC against Vcm (own row) | at most 50 mV | 2.03 mV | ff_hot | 0.67 to 2.03 mV | core extracted |
 | Output common mode against Vcm (own row) | at most 50 mV | 24.3 mV | ff_hot | 32.9 mV worst over mc | core extracted |
 | Step at reset release, mc (own row) | at most 2 mV | 1.26 mV | ff_hot | 0.014 to 1.26 mV | core extracted |
 | Reset switch Ron, mc (own row) | at most 5 kOhm | 3.10 kOhm | ss_cold | 0.31 to 3.10 kOhm | core extracted |
 
-The gain sits 0.1 dB under its 30 +/- 0.3 dB aim at ff_hot, which is listed in `signoff/pending`. The OTA's open-loop gain is near 59 dB; the 36-unit input capacitors take up the loss. The AM comparison now comes from a converged run (`doc/am_reference.md`), and each block's shortest bench at the crossed corners is recorded in `doc/crossed_corners.md`.
+After that run two commits changed code: the model bench now raises `pd` one nanosecond after time zero, and the sequencer bench prints "state reached" on a check that passes. `signoff sim signoff/pixel.toml model --corner tt` and `... sequencer_tb --corner tt` gave the same figures afterwards (0.0259 dB; 0 failures in 80 checks).
+
+The gain sits 0.1 dB under its 30 +/- 0.3 dB aim at ff_hot, and the OTA's open-loop gain is 62.4 to 63.2 dB against the plan's 66 dB; both are listed in `signoff/pending`. The detector's 606 GHz responsivity was also run at a quarter of its step (400 and 800 steps a period, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf): 508.6 V/W, 1.0% under the figure above. The overload recovery (`doc/overload.md`), the long AM records on the model (`doc/am_long.md`), the AM run's convergence (`doc/am_reference.md`) and each block's shortest bench at the crossed corners (`doc/crossed_corners.md`) are recorded apart from CI. `doc/datasheet.md` collects them.
 
 Run times in that clean-clone run, from the run folders' file times, on 8 cores shared by every run of the configuration:
 
 | Bench | Each run |
 |---|---|
-| chain_am (command bench, three decks) | 46 to 47 minutes a corner |
-| wakeup | 16 to 17 minutes a corner or sample |
-| nep (command bench) | 12 minutes |
-| detector_rf | 11 minutes |
-| square_law | under 1 minute |
-| chain_ac, chain_noise, loop_dm, loop_cm, reset_release | under 1 minute a corner or sample |
+| chain_am (command bench, three decks) | 47 to 49 minutes a corner |
+| wakeup | 13 to 14 minutes a corner or sample |
+| nep (command bench) | 9 minutes |
+| detector_rf | 8 minutes |
+| model (command bench) | 3 minutes a corner |
+| sequencer_flow | 2 minutes |
+| square_law, chain_ac, chain_noise, loop_dm, loop_cm, reset_release, headroom, sequencer_tb, sequencer_reset | under 1 minute a corner or sample |
 
-The whole pixel configuration took 75 minutes (4491 s in its spec check), well over the 30-minute aim, because the AM run alone fills that time; the amplifier configuration took under 2 minutes.
+The whole `.ci/run` took 71 minutes (4172 s in the pixel configuration's spec check), well over the 30-minute aim, because the AM run alone fills most of that time; the amplifier configuration took under 2 minutes.
 
 ![Wake-up, ready and power-down again at tt](doc/wakeup.png)
 

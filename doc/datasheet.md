@@ -63,12 +63,11 @@ In operation the detector's rectified voltage appears on `det` against the dark 
 
 ## Results
 
-Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. The runs are:
+Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. "Model" means the real-number model in Icarus, and "RTL" and "flow" mean the logic's own benches and its run through the stock OpenROAD flow. The runs are:
 
-- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit d87c632 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`).
-- **Wake-up rerun**: `signoff sim signoff/pixel.toml wakeup --corner C --samples 0` at each corner, after the wake-up deck's operating-point settings were changed. In CI that bench's operating point failed at ss_cold.
-- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`), whose sweeps are drawn below.
-- **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`), recorded in `doc/overload.md`.
+- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit 68564a2 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`), which ended SIGNOFF PASS on both.
+- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on the sources of commit 92f9b31, whose sweeps are drawn below. No circuit or bench that they simulate has changed since.
+- **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`) on the same sources, recorded in `doc/overload.md`.
 
 | Parameter | Limit | Worst | Range | Corners | Source | Run |
 |---|---|---|---|---|---|---|
@@ -86,8 +85,8 @@ Every figure names the corners it covers and the netlist it comes from. "Extract
 | Phase margin, common mode | at least 45 deg | 60.7 deg | 60.7 to 64.3 deg | tt, ss_cold, ff_hot | extracted | CI |
 | Power, vdda and vddd, bench current excluded | at most 18 uW | 13.44 uW | | tt | extracted | CI |
 | Power-down current after a wake cycle | at most 100 nA | 56.5 nA | vdda 15.4, vddd 40.0, ibias 1.0 nA | ff_hot | extracted | CI |
-| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 7.66 us | 5.57 to 7.66 us | tt, ss_cold, ff_hot | extracted | Wake-up rerun |
-| Wake-up, mismatch | at most 20 us | 9.60 us | 6.38 to 9.60 us | tt, 10 mc | extracted | CI |
+| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 7.66 us | 5.57 to 7.66 us | tt, ss_cold, ff_hot | extracted | CI |
+| Wake-up, mismatch | at most 20 us | 9.61 us | 6.38 to 9.61 us | tt, 10 mc | extracted | CI |
 | AM output against detector times gain | at most 1 dB | 0.437 dB | 0.399 to 0.437 dB | tt, ss_cold, ff_hot | extracted | CI |
 | AM output step | at least 5 mV | 7.53 mV | 7.53 to 16.91 mV | tt, ss_cold, ff_hot | extracted | CI |
 | AM run against its converged reference | at most 2% | 1.03% | 0.86 to 1.03% | tt, ss_cold, ff_hot | schematic | CI |
@@ -95,10 +94,65 @@ Every figure names the corners it covers and the netlist it comes from. "Extract
 | Output common mode against Vcm | at most 50 mV | 32.9 mV | 24.3 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
 | Differential step at reset release | at most 2 mV | 1.26 mV | 0.014 to 1.26 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
 | Reset switch on-resistance | at most 5 kOhm | 3.10 kOhm | 0.31 to 3.10 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.57 dB | 29.57 to 29.83 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 29.81 dB | 29.81 to 29.86 dB | ss_cold, 10 mc | extracted | CI |
+| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.027 dB | 0.024 to 0.027 dB | tt, ss_cold, ff_hot | model, extracted | CI |
+| Sequencer bench, failed checks | 0 | 0 | 80 checks made (at least 20) | no analog corner | RTL with the model | CI |
+| Reset test, unknown outputs after reset | 0 | 0 | RTL and gate netlists | no analog corner | RTL, gates | CI |
+| Setup slack, 5% derate | at least 0 ns | 299.3 ns | 299.3 to 299.7 ns | slow and fast Liberty | flow | CI |
+| Hold slack, 5% derate | at least 0 ns | 0.109 ns | 0.109 to 0.332 ns | slow and fast Liberty | flow | CI |
+| Routing violations | 0 | 0 | | | flow | CI |
 | Overload recovery, input common mode back within 50 mV of Vcm | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
 | Overload excursion of the input common mode from Vcm | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
 
-The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The wake-up figures at tt and ff_hot in the rerun equal those of CI.
+The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The gain with the OTA input 50 mV over Vcm comes from equal currents into both gates (104 to 125 pA), which stand in for a larger gate current. The flow's setup slack is set by the bound on `pd`, half a clock period less the output delay.
+
+## Real-number model
+
+`model/thz_pixel_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It has the macro's logic ports, takes the available RF power as a real input, and gives `outp`, `outn`, `vgb` and the supply current as reals. It contains the project's own wake logic and sequencer RTL, so its wake-up follows the same counts. Icarus Verilog 13 runs it:
+
+```
+iverilog -g2012 -o pixel.vvp rtl/thz_wake.sv rtl/thz_sequencer.sv model/thz_pixel_model.sv my_testbench.sv
+```
+
+| Port | Type | Description |
+|---|---|---|
+| rf_power_w | input real | available RF power at the antenna, W (the envelope; no carrier) |
+| pd, clk | input logic | as on the macro |
+| ready | output logic | as on the macro |
+| outp, outn | output real | output voltages, V; 0 in power-down |
+| vgb | output real | gate bias, V |
+| supply_current_a | output real | current into vdda, vddd and ibias, A |
+
+The model steps every 50 ns. The detector is a voltage source (responsivity times power) behind its own resistance and capacitance, Cin couples it to the gates, and the OTA is a two-pole gain that closes the loop through Cf, so the 16 kHz gain is (Cin/Cf)/(1 + 1/(A(f) beta)) between the input pole and the high-pass of the pseudo-resistors and the input pair's gate leakage. The input noise is the two detectors' densities, the OTA's and the pseudo-resistors' current noise added in power, drawn from `$dist_normal` with the seed `NOISE_SEED`, and `NOISE_SCALE = 0` turns it off. The noise is white at its 16 kHz density, so the model has no flicker noise. The bias and `vgb` follow `en` with their own time constants, and the power-down current is a constant.
+
+Every parameter has the typical pixel's figure as its default. The `model` bench finds them at each corner from short runs of the blocks (the OTA's response in its loop, the capacitors, the detectors' resistance and noise, the settling after `en` and the leakage in power-down), runs the model on a 16 kHz tone and compares its gain with the transistor front end at the same corner. It never reads the chain's gain. The responsivity is detector_rf's tt figure at every corner, because the 606 GHz run is only made at tt.
+
+The synchroniser clears on the edge of `pd` in the RTL, so a testbench must raise `pd` after time zero (from x, or from 0 at time zero) before it releases it. A `pd` that is 1 from its declaration leaves the sequencer unknown.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA gain at low frequency | 63.0 dB | 63.2 dB | 62.4 dB |
+| OTA gain-bandwidth | 7.78 MHz | 8.28 MHz | 6.89 MHz |
+| OTA second pole | 11.0 MHz | 11.6 MHz | 10.0 MHz |
+| Cin, Cf, gate to ground (per side) | 2422, 76.4, 824 fF | 2642, 82.4, 816 fF | 2202, 70.5, 832 fF |
+| Pseudo-resistor, gate leakage | 2.38, 1.88 GOhm | 1.81, 4.22 GOhm | 2.90, 0.84 GOhm |
+| Power-down current | 1.83 nA | 0.13 nA | 55.5 nA |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model gain at 16 kHz | 29.732 dB | 29.848 dB | 29.575 dB |
+| Transistor gain at 16 kHz | 29.758 dB | 29.874 dB | 29.599 dB |
+| Difference (row model_gain, at most 0.5 dB) | 0.026 dB | 0.027 dB | 0.024 dB |
+| Model bandwidth | 152.1 kHz | 156.3 kHz | 141.9 kHz |
+| Model high-pass corner | 845 Hz | 1027 Hz | 752 Hz |
+| Model input noise at 16 kHz | 109.7 nV/rtHz | 98.0 nV/rtHz | 120.4 nV/rtHz |
+
+![Model against transistors](model_vs_transistors.png)
+
+The plot is drawn by `python3 scripts/plot_model.py` from CI's three model folders. The tables above come from the same run.
+
+The long AM records run on the model only (`make am-long`, `doc/am_long.md`). With the typical parameters, the power keyed on and off at 16 kHz for 200 periods and a 1 kHz band-pass about 16 kHz, the SNR is -23.1 dB at 1 nW of available power, -3.1 dB at 10 nW and 16.9 dB at 100 nW. It rises 20 dB a decade, because the rectified voltage is proportional to the power.
 
 ## Plots
 
@@ -128,11 +182,12 @@ The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.
 - The `ibias` source must have real compliance, because the pin opens in power-down.
 - Noise figures come from `.noise` with the reset switches open. ngspice has no periodic noise analysis, so the clock, which keeps running while the pixel is awake, is absent from them. The AM run simulates the clocked pixel in transient, where the devices are silent.
 - The extraction holds capacitance only. No wire resistance or inductance of the core is simulated.
+- The real-number model's noise is white at its 16 kHz density, so it has no flicker noise and reads too little below a few kilohertz. Its responsivity is the tt figure at every corner, and it has no overload behaviour beyond clipping at the rails.
 
 ### Open items
 
 These items stand in `signoff/pending`.
 
 - The 16 kHz gain is 29.60 dB at ff_hot (29.60 to 29.87 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.10 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
-- The OTA reaches about 59 dB of open-loop gain, not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
-- Headroom at ss_cold with the OTA input at Vcm plus 50 mV was checked once with a scratch deck on the schematic (91 to 138 mV of margin over the saturation voltages), not with a project bench.
+- The OTA reaches 62.4 to 63.2 dB of open-loop gain (the model bench), not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
+- The model's responsivity comes from the detector's 606 GHz run at tt. That run (about 8 minutes) is not repeated at ss_cold and ff_hot, where the specification sets no responsivity.
