@@ -64,7 +64,7 @@ The figures below come from the sign-off run that `bash .ci/run` made on a clean
 | Step at reset release, mc (own row) | at most 2 mV | 1.26 mV | ff_hot | 0.014 to 1.26 mV | core extracted |
 | Reset switch Ron, mc (own row) | at most 5 kOhm | 3.10 kOhm | ss_cold | 0.31 to 3.10 kOhm | core extracted |
 
-After that run two commits changed code: the model bench now raises `pd` one nanosecond after time zero, and the sequencer bench prints "state reached" on a check that passes. `signoff sim signoff/pixel.toml model --corner tt` and `... sequencer_tb --corner tt` gave the same figures afterwards (0.0259 dB; 0 failures in 80 checks).
+After that run two commits changed code: the model bench now raises `pd` one nanosecond after time zero, and the sequencer bench prints "state reached" on a check that passes. A second clean-clone `.ci/run` on commit 3c5f885, which holds both, ended SIGNOFF PASS on both configurations with the same table of figures.
 
 The gain sits 0.1 dB under its 30 +/- 0.3 dB aim at ff_hot, and the OTA's open-loop gain is 62.4 to 63.2 dB against the plan's 66 dB; both are listed in `signoff/pending`. The detector's 606 GHz responsivity was also run at a quarter of its step (400 and 800 steps a period, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf): 508.6 V/W, 1.0% under the figure above. The overload recovery (`doc/overload.md`), the long AM records on the model (`doc/am_long.md`), the AM run's convergence (`doc/am_reference.md`) and each block's shortest bench at the crossed corners (`doc/crossed_corners.md`) are recorded apart from CI. `doc/datasheet.md` collects them.
 
@@ -80,7 +80,7 @@ Run times in that clean-clone run, from the run folders' file times, on 8 cores 
 | sequencer_flow | 2 minutes |
 | square_law, chain_ac, chain_noise, loop_dm, loop_cm, reset_release, headroom, sequencer_tb, sequencer_reset | under 1 minute a corner or sample |
 
-The whole `.ci/run` took 71 minutes (4172 s in the pixel configuration's spec check), well over the 30-minute aim, because the AM run alone fills most of that time; the amplifier configuration took under 2 minutes.
+The whole `.ci/run` took 71 minutes (4172 s in the pixel configuration's spec check; 64 minutes in the second run), well over the 30-minute aim, because the AM run alone fills most of that time; the amplifier configuration took under 2 minutes.
 
 ![Wake-up, ready and power-down again at tt](doc/wakeup.png)
 

@@ -65,7 +65,7 @@ In operation the detector's rectified voltage appears on `det` against the dark 
 
 Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. "Model" means the real-number model in Icarus, and "RTL" and "flow" mean the logic's own benches and its run through the stock OpenROAD flow. The runs are:
 
-- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit 68564a2 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`), which ended SIGNOFF PASS on both.
+- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit 68564a2 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`), which ended SIGNOFF PASS on both. A second run on commit 3c5f885, after two small changes to the model and sequencer benches, printed the same figures.
 - **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on the sources of commit 92f9b31, whose sweeps are drawn below. No circuit or bench that they simulate has changed since.
 - **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`) on the same sources, recorded in `doc/overload.md`.
 
