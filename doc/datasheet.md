@@ -139,6 +139,8 @@ The synchroniser clears on the edge of `pd` in the RTL, so a testbench must rais
 | Pseudo-resistor, gate leakage | 2.38, 1.88 GOhm | 1.81, 4.22 GOhm | 2.90, 0.84 GOhm |
 | Power-down current | 1.83 nA | 0.13 nA | 55.5 nA |
 
+The model's power-down current comes from the pixel started in power-down, not from a run through wake-up and a second power-down. At ff_hot it is 1 nA under the wake-up bench's 56.5 nA, which is taken after a real power-down and is the figure the specification's row holds.
+
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Model gain at 16 kHz | 29.732 dB | 29.848 dB | 29.575 dB |
