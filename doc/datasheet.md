@@ -193,3 +193,4 @@ These items stand in `signoff/pending`.
 - The 16 kHz gain is 29.60 dB at ff_hot (29.60 to 29.87 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.10 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
 - The OTA reaches 62.4 to 63.2 dB of open-loop gain (the model bench), not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
 - The model's responsivity comes from the detector's 606 GHz run at tt. That run (about 8 minutes) is not repeated at ss_cold and ff_hot, where the specification sets no responsivity.
+- The model's power-down constant is taken from the pixel started in power-down rather than after a wake cycle (55.5 nA at ff_hot against 56.5 nA after a real power-down).
