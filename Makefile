@@ -79,7 +79,7 @@ plots: layout
 	signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner $(SHEET_CORNERS) --samples 0 -j 2 --out build/plots/run
 	python3 scripts/plot_spectra.py build/plots/run/spec --corners $(SHEET_CORNERS) --out doc
 
-chain-am: logic
+chain-am: logic layout
 	signoff sim signoff/pixel.toml chain_am --corner tt
 
 # Integration settings of chain_am against gear at 0.05 ns, every corner
@@ -91,7 +91,8 @@ am-reference:
 am-long:
 	python3 scripts/am_long.py --doc doc/am_long.md
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/amplifier.toml
 	signoff run signoff/pixel.toml
 
 clean:
