@@ -6,6 +6,7 @@ the detector alone inside the transient must read within REFERENCE_LIMIT of it.
 """
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import chain_am_post
@@ -48,15 +49,19 @@ def figures(folder):
         text = spice_run.compose(DECKS[name], header, netlist, "chain_am", parameters, logic if name == "transient" else ())
         return spice_run.simulate(f"chain_am_{name}", text, folder)
 
-    run("gain")
+    # The gain and reference decks take a few minutes between them, so they run
+    # beside the transient rather than ahead of it.
+    with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        runs = {name: pool.submit(run, name) for name in ("transient", "gain", "reference")}
+        logs = {name: job.result() for name, job in runs.items()}
 
-    log = run("reference")
+    log = logs["reference"]
     reference = spice_run.printed(log, "rectified_uv") * 1e-6
     drift = spice_run.printed(log, "drift_pct")
     if drift > MAX_REFERENCE_DRIFT_PCT:
         raise TableError(f"the reference's det still moves by {drift:.3g}% between its last windows")
 
-    log = run("transient")
+    log = logs["transient"]
     found = chain_am_post.figures(folder)
     found["reference_uv"] = abs(reference) * 1e6
     found["reference_error_pct"] = reference_error_pct(found["detector_rise_uv"] * 1e-6, found["detector_fall_uv"] * 1e-6, reference)
