@@ -17,7 +17,7 @@ xfront vdda vss vss rf_p rf_n vgb ibias en rst outp outn thz_front_end
 * WIRE ESTIMATES
 cw_en en vss 5f                $ logic to bias block across the pixel
 cw_rst rst vss 5f              $ logic to reset switches
-cw_clk_seq clk_seq vss 2f      $ clock gate to seven flops
+cw_clk_seq clk_seq vss 2f      $ clock gate to six flops
 cw_rstn_seq rstn_seq vss 2f
 cw_en_seq en_seq vss 1f
 cw_rst_seq rst_seq vss 1f
