@@ -9,50 +9,35 @@ XMIN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; minimum size, 
 * The pin opens in power-down because the switch is the only path from it.
 * The upper diode biases the cascodes of the bias branches, whose drains
 * sit far above vbn. Weak-inversion DIBL would otherwise add 30%.
-* The diodes and the PMOS line's mirror are groups of units in series and
-* parallel, at the unit's W/L. Single units let the PMOS sources and the
-* NMOS folding sinks drift apart by near 10% under mismatch, which the
-* CMFB could only absorb as a 22 mV sigma of output common mode. Two in
-* series on vbn also matches the OTA's stacked sinks.
+* The diodes and the PMOS line's mirror are stacks of devices as large as
+* their series-parallel groups of units. Single units let the PMOS sources
+* and the NMOS folding sinks drift apart by near 10% under mismatch, which
+* the CMFB could only absorb as a 22 mV sigma of output common mode. The
+* parallel strings of each group are joined into one wider device, which
+* keeps the group's area and so its mismatch, with a quarter of the
+* instances to simulate. Two in series on vbn also matches the OTA's
+* stacked sinks.
 XMD0T ibias ibias s0 vss sg13_lv_nmos w=1u l=1u ng=1           ; cascode unit
 XMS0 s0 en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1               ; minimum-length enable switch
-XMD0_1a vbn vbn d01a vss sg13_lv_nmos w=2u l=4u ng=1            ; 2 x 2 mirror units, 250 nA
-XMD0_1b d01a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
-XMD0_2a vbn vbn d02a vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
-XMD0_2b d02a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMD0A vbn vbn d0 vss sg13_lv_nmos w=4u l=4u ng=2                ; 2 x 2 mirror units as two in series, 250 nA
+XMD0B d0 vbn vss vss sg13_lv_nmos w=4u l=4u ng=2                ; lower half of the stack above
 
 * PMOS MIRROR LINE
-XMN1_1a n1 vbn n11a vss sg13_lv_nmos w=2u l=4u ng=1             ; 2 x 2 mirror units
-XMN1_1b n11a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
-XMN1_2a n1 vbn n12a vss sg13_lv_nmos w=2u l=4u ng=1             ; unit of the group above
-XMN1_2b n12a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMN1A n1 vbn n1b vss sg13_lv_nmos w=4u l=4u ng=2                ; 2 x 2 mirror units as two in series
+XMN1B n1b vbn vss vss sg13_lv_nmos w=4u l=4u ng=2               ; lower half of the stack above
 XMS1 m1 en n1 vss sg13_lv_nmos w=1u l=0.13u ng=1                ; minimum-length enable switch
 XMK1 vbp ibias m1 vss sg13_lv_nmos w=1u l=1u ng=1               ; cascode unit
-XMD1_1a vbp vbp p11a vdda sg13_lv_pmos w=2u l=1u ng=1           ; 4 x 4 PMOS mirror units, 250 nA
-XMD1_1b p11a vbp p11b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_1c p11b vbp p11c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_1d p11c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_2a vbp vbp p12a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
-XMD1_2b p12a vbp p12b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_2c p12b vbp p12c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_2d p12c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_3a vbp vbp p13a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
-XMD1_3b p13a vbp p13b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_3c p13b vbp p13c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_3d p13c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_4a vbp vbp p14a vdda sg13_lv_pmos w=2u l=1u ng=1           ; unit of the group above
-XMD1_4b p14a vbp p14b vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_4c p14b vbp p14c vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
-XMD1_4d p14c vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1          ; unit of the group above
+XMD1A vbp vbp p1a vdda sg13_lv_pmos w=8u l=1u ng=4              ; 4 x 4 PMOS mirror units as four in series, 250 nA
+XMD1B p1a vbp p1b vdda sg13_lv_pmos w=8u l=1u ng=4              ; second of the stack above
+XMD1C p1b vbp p1c vdda sg13_lv_pmos w=8u l=1u ng=4              ; third of the stack above
+XMD1D p1c vbp vdda vdda sg13_lv_pmos w=8u l=1u ng=4             ; last of the stack above
 
 * PMOS CASCODE LINE
 * The lower device sits at the edge of saturation with about the same
 * overdrive as its drain voltage, so the cascoded PMOS sources keep near
 * 0.2 V of source-drain voltage at every corner.
-XMN2_1a n2 vbn n21a vss sg13_lv_nmos w=2u l=4u ng=1             ; 2 x 2 mirror units
-XMN2_1b n21a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
-XMN2_2a n2 vbn n22a vss sg13_lv_nmos w=2u l=4u ng=1             ; unit of the group above
-XMN2_2b n22a vbn vss vss sg13_lv_nmos w=2u l=4u ng=1            ; unit of the group above
+XMN2A n2 vbn n2b vss sg13_lv_nmos w=4u l=4u ng=2                ; 2 x 2 mirror units as two in series
+XMN2B n2b vbn vss vss sg13_lv_nmos w=4u l=4u ng=2               ; lower half of the stack above
 XMS2 m2 en n2 vss sg13_lv_nmos w=1u l=0.13u ng=1                ; minimum-length enable switch
 XMK2 vbpc ibias m2 vss sg13_lv_nmos w=1u l=1u ng=1              ; cascode unit
 XMB2 p2 vbpc vdda vdda sg13_lv_pmos w=0.5u l=6u ng=1            ; long and narrow for 0.2 V at 250 nA
