@@ -9,7 +9,9 @@ SEQUENCER_PORTS := clk rstn en rst ready vddd_sw vss
 LOGIC := build/thz_wake.sp build/thz_sequencer.sp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all logic layout test chain-am am-reference am-long crossed overload plots signoff clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all logic layout sizes test chain-am am-reference am-long crossed overload plots signoff clean
 
 all: logic layout
 
@@ -38,6 +40,10 @@ build/layout/thz_amplifier.gds: layout/thz_amplifier.tcl
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	! grep -B2 -A2 '^Error' build/layout/magic.log
 	test -s $@
+
+# Width, height and area of each drawn block, from its GDS
+sizes: layout
+	$(PYTHON_EXE) scripts/gds_size.py build/layout/thz_amplifier.gds
 
 # TESTS AND SIGN-OFF
 test: logic
