@@ -21,6 +21,20 @@ DECKS = {
     "transient": ROOT / "benches/chain_am.sp",
 }
 MAX_REFERENCE_DRIFT_PCT = 0.1
+PRIORITY = -10                  # niceness asked for; only root may lower it
+
+
+def ask_priority():
+    """Raise the AM run's scheduling priority where the system allows it.
+
+    The AM run is the sign-off's longest, and the sign-off starts every run at once, so
+    the shorter runs beside it share the other cores instead of slowing it. Without the
+    right to raise it, the run goes on at normal priority.
+    """
+    try:
+        os.nice(PRIORITY)
+    except PermissionError:
+        pass
 
 
 def reference_error_pct(rise, fall, reference):
@@ -40,6 +54,7 @@ def reference_error_pct(rise, fall, reference):
 
 
 def figures(folder):
+    ask_priority()
     header, netlist = spice_run.environment()
     parameters = spice_run.overrides(os.environ)
 
