@@ -1,8 +1,9 @@
 model_caps: input, feedback and gate capacitance of the drawn core, and its pseudo-resistors
 * The core runs as in the front end, with its OTA outputs on outp and outn,
 * but outp and outn sit on large capacitors behind test sources, and inp and
-* inn on sources at the detectors' DC level. The loop is then closed at DC
-* through the pseudo-resistors and open at AC. A differential test voltage
+* inn on sources at the detectors' DC level. Inductors hold the gates at
+* Vcm at DC and leave them free at 10 Hz and above, so the operating point
+* does not rest on the OTA holding its outputs. A differential test voltage
 * on the inputs and then on the outputs gives the capacitors from the input
 * currents and the gates' voltage, and the gates' noise gives their current
 * noise.
@@ -23,6 +24,15 @@ voutp outp_hold outp dc 0 ac 0
 voutn outn_hold outn dc 0 ac 0
 choldp outp_hold 0 1               ; AC ground behind the test source
 choldn outn_hold 0 1               ; matches choldp
+
+* GATES' DC
+* Without the inductors the gates hang on gigaohms, and with a starved OTA
+* tail the operating point fell back to a transient one, which read a
+* negative gate leakage. They also tie the gates together at DC, so an OTA
+* offset would rail the outputs. The bench runs without mismatch.
+egate gate_dc 0 vcm 0 1
+lgatep xamp.gatep gate_dc 1e15     ; 6e16 Ohm at 10 Hz against the gates' 1 GOhm
+lgaten xamp.gaten gate_dc 1e15     ; matches lgatep
 
 * CORE
 xamp vdda 0 inp inn outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier

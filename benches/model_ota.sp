@@ -16,6 +16,15 @@ vinn inn 0 dc 0 ac 0.5 180
 xibias ibias 0 bench_ibias
 xbias vdda 0 ibias en vgb vcm vbp vbpc vbnc vbn vpr thz_bias
 
+* GATES' DC
+* As in benches/model_caps.sp, inductors hold the gates at Vcm at DC, so
+* the operating point is solved when the OTA can't hold its outputs, and
+* leave them free from 10 Hz up. The bench runs without mismatch, because
+* they tie the gates together at DC.
+egate gate_dc 0 vcm 0 1
+lgatep xamp.gatep gate_dc 1e15     ; 6e16 Ohm at 10 Hz against the gates' 1 GOhm
+lgaten xamp.gaten gate_dc 1e15     ; matches lgatep
+
 * CORE
 xamp vdda 0 inp inn outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
 cloadp outp 0 1p                   ; the specification's load

@@ -23,11 +23,11 @@ module thz_pixel_model #(
     parameter real    CF_F             = 76.43e-15,    // with the switches and wiring
     parameter real    CGATE_F          = 824.17e-15,   // gate to ground, mostly the input pair
     parameter real    PSEUDO_R_OHM     = 2.3791e9,     // gate to output
-    parameter real    GATE_LEAK_OHM    = 1.8790e9,     // gate to the tail, the input pair's gate current
+    parameter real    GATE_LEAK_OHM    = 1.8790e9,     // gate to the tail, the input pair's gate current; 0 for none
     parameter real    PSEUDO_NOISE     = 5.258e-15,    // A/rtHz into one gate
     parameter real    OTA_GAIN         = 1408.4,       // differential, at low frequency
     parameter real    OTA_POLE1_HZ     = 5522.7,
-    parameter real    OTA_POLE2_HZ     = 11.041e6,
+    parameter real    OTA_POLE2_HZ     = 11.041e6,     // 0 for none
     parameter real    OTA_NOISE        = 61.09e-9,     // V/rtHz at 16 kHz, differential, at the gates
 
     // bias and supplies
@@ -53,12 +53,13 @@ module thz_pixel_model #(
     localparam real STEP  = STEP_NS * 1.0e-9;
     localparam real CDET  = DETECTOR_C_F + CIN_F;
     localparam real CGSUM = CIN_F + CF_F + CGATE_F;
+    localparam real GLEAK = GATE_LEAK_OHM > 0.0 ? 1.0 / GATE_LEAK_OHM : 0.0;
 
     // Each lag is discretised exactly, x += (target - x) * (1 - exp(-T/tau)),
     // with its inputs held over the step.
     localparam real INPUT_LAG = 1.0 - $exp(-STEP / (DETECTOR_R_OHM * CDET));
     localparam real POLE1_LAG = 1.0 - $exp(-2.0 * PI * OTA_POLE1_HZ * STEP);
-    localparam real POLE2_LAG = 1.0 - $exp(-2.0 * PI * OTA_POLE2_HZ * STEP);
+    localparam real POLE2_LAG = OTA_POLE2_HZ > 0.0 ? 1.0 - $exp(-2.0 * PI * OTA_POLE2_HZ * STEP) : 1.0;
     localparam real BIAS_LAG  = 1.0 - $exp(-STEP_NS / TAU_BIAS_NS);
     localparam real VGB_LAG   = 1.0 - $exp(-STEP_NS / TAU_VGB_NS);
 
@@ -148,7 +149,7 @@ module thz_pixel_model #(
         // The pseudo-resistors pull the gates towards -vout, which sets the
         // high-pass, and the input pair's gate current pulls them to the tail.
         qdet += (CDET * emf - CIN_F * vg - qdet) * INPUT_LAG;
-        qgate += STEP * ((-vout - vg) / PSEUDO_R_OHM - vg / GATE_LEAK_OHM
+        qgate += STEP * ((-vout - vg) / PSEUDO_R_OHM - vg * GLEAK
                          + white($sqrt(2.0) * PSEUDO_NOISE));
 
         // AMPLIFIER

@@ -42,6 +42,11 @@ STEP_WINDOW = 8e-6
 
 # MODEL'S EQUATIONS
 
+def conductance(resistance):
+    """1/R, where an infinite resistance (no path) gives zero."""
+    return 0.0 if math.isinf(resistance) else 1 / resistance
+
+
 def response(parameters, frequency):
     """Transfer of the model's equations from the rectified voltage to the output at frequency (Hz).
 
@@ -56,7 +61,8 @@ def response(parameters, frequency):
     source = 1 / p["DETECTOR_R_OHM"]
     coupling = s * p["CIN_F"]
     det = source + s * p["DETECTOR_C_F"] + coupling
-    gates = coupling + (1 / p["PSEUDO_R_OHM"] + s * p["CF_F"]) * (1 + ota) + s * p["CGATE_F"] + 1 / p["GATE_LEAK_OHM"]
+    gates = (coupling + (1 / p["PSEUDO_R_OHM"] + s * p["CF_F"]) * (1 + ota) + s * p["CGATE_F"]
+             + conductance(p["GATE_LEAK_OHM"]))
     gate_voltage = coupling * source / det / (gates - coupling**2 / det)
     return ota * gate_voltage
 
@@ -99,6 +105,9 @@ def testbench(parameters, mode, step_ns, settle_s, record_s, power_w=TONE_POWER_
     ready) or am (the power keyed on and off at 16 kHz, with noise).
     """
     settings = {"STEP_NS": step_ns, "NOISE_SCALE": 0.0 if mode in ("tone", "step") else 1.0, **parameters}
+    for name in ("GATE_LEAK_OHM", "OTA_POLE2_HZ"):
+        if math.isinf(settings.get(name, 0.0)):
+            settings[name] = 0.0   # the model reads 0 as none
     overrides = ",\n        ".join(f".{name}({value!r})" for name, value in sorted(settings.items()))
     power = {
         "tone": f"{power_w!r} * (1.0 + $sin(2.0 * 3.14159265358979 * {TONE_HZ!r} * $realtime * 1.0e-9))",
@@ -228,25 +237,55 @@ def settling(table, tstep_ns):
     }
 
 
-def block_figures(run, folder):
+def gate_leakage(split_gohm, pseudo_gohm, notes):
+    """The gates' leakage (GOhm) from the 10 Hz split, infinite (none) where the split is not positive.
+
+    The split is negative when the outputs reach the gates by more than the gates' own
+    conductance, as through a pseudo-resistor with a starved OTA's collapsed outputs at one
+    end. The model has no element for that, so the gates get no leakage path.
+    """
+    if not math.isfinite(split_gohm):
+        raise TableError(f"the gate leakage reads {split_gohm}")
+    if split_gohm > 0:
+        return split_gohm
+    notes.append(f"gate leakage clamped to none: the 10 Hz split reads {split_gohm:.4g} GOhm"
+                 f" against {pseudo_gohm:.4g} GOhm of pseudo-resistor")
+    return math.inf
+
+
+def solved(log, name):
+    """A deck's log, unless its operating point fell back to a transient one, which leaves gigaohm nodes unsettled."""
+    if "transient op started" in log.lower():
+        raise TableError(f"{name}: the operating point was not solved")
+    return log
+
+
+def block_figures(run, folder, notes):
     found = {}
-    log = run("detector")
+    log = solved(run("detector"), "model_detector")
     for name in ("detector_r_kohm", "detector_c_ff", "dark_r_kohm", "dark_c_ff", "detector_noise_nv", "dark_noise_nv"):
         found[name] = spice_run.printed(log, name)
 
-    log = run("caps")
+    log = solved(run("caps"), "model_caps")
     for name in ("cin_ff", "cf_ff", "cgate_ff", "cinput_ff", "pseudo_r_gohm", "gate_leak_gohm", "gate_noise_nv"):
         found[name] = spice_run.printed(log, name)
-    for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_leak_gohm", "gate_noise_nv"):
+    for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_noise_nv"):
         if found[name] <= 0:
             raise TableError(f"{name} = {found[name]:.4g} is not positive")
+    split = found["gate_leak_gohm"]
+    found["gate_leak_gohm"] = gate_leakage(split, found["pseudo_r_gohm"], notes)
+    if math.isinf(found["gate_leak_gohm"]):
+        found["gate_leak_split_gohm"] = split
 
-    log = run("ota")
+    log = solved(run("ota"), "model_ota")
     table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im"], min_rows=50)
     gain = table["gain_re"] + 1j * table["gain_im"]
     dc, found["ota_pole1_hz"], found["ota_pole2_hz"] = model_fit.open_loop(table["frequency"], gain)
     found["ota_gain_db"] = 20 * math.log10(dc)
     found["ota_gbw_mhz"] = dc * found["ota_pole1_hz"] * 1e-6
+    if math.isinf(found["ota_pole2_hz"]):
+        notes.append(f"no second OTA pole: its open-loop gain never exceeds unity"
+                     f" ({dc:.4g} at {table['frequency'][0]:g} Hz)")
     found["amplifier_noise_uv"] = spice_run.printed(log, "output_noise_uv")
 
     runs = []
@@ -265,7 +304,12 @@ def block_figures(run, folder):
     if found["pd_current_na"] <= 0:
         raise TableError("the power-down current is not positive")
 
+    # The transistor front end is the reference, so its deck gets no help with
+    # the operating point. With a starved OTA tail it fell back to a transient
+    # one at ss_cold, and a note says so.
     log = run("chain")
+    if "transient op started" in log.lower():
+        notes.append("model_chain: the front end's operating point fell back to a transient one")
     found["transistor_gain_db"] = spice_run.printed(log, "transistor_gain_db")
     found["transistor_phase_deg"] = spice_run.printed(log, "transistor_phase_deg")
     return found
@@ -273,7 +317,7 @@ def block_figures(run, folder):
 
 def gate_current_noise(found, frequency=TONE_HZ):
     """Current noise (A/rtHz) into one gate, from the gates' noise voltage with every port held."""
-    admittance = abs(1e-9 / found["pseudo_r_gohm"] + 1e-9 / found["gate_leak_gohm"]
+    admittance = abs(1e-9 / found["pseudo_r_gohm"] + 1e-9 * conductance(found["gate_leak_gohm"])
                      + 2j * math.pi * frequency * (found["cin_ff"] + found["cf_ff"] + found["cgate_ff"]) * 1e-15)
     return found["gate_noise_nv"] * 1e-9 * admittance / math.sqrt(2)
 
@@ -287,7 +331,7 @@ def amplifier_noise_gains(parameters, frequency=TONE_HZ):
     p = parameters
     ota = p["OTA_GAIN"] / ((1 + s / (2 * math.pi * p["OTA_POLE1_HZ"])) * (1 + s / (2 * math.pi * p["OTA_POLE2_HZ"])))
     feedback = 1 / p["PSEUDO_R_OHM"] + s * p["CF_F"]
-    gates = feedback + s * (p["CIN_F"] + p["CGATE_F"]) + 1 / p["GATE_LEAK_OHM"]
+    gates = feedback + s * (p["CIN_F"] + p["CGATE_F"]) + conductance(p["GATE_LEAK_OHM"])
     return abs(ota * gates / (gates + feedback * ota)), abs(ota / (gates + feedback * ota))
 
 
@@ -341,7 +385,8 @@ def figures(folder):
                                  logic if includes == "logic" else ())
         return spice_run.simulate(f"model_{name}{suffix}", text, folder)
 
-    found = block_figures(run, Path(folder))
+    notes = []
+    found = block_figures(run, Path(folder), notes)
     parameters = model_parameters(found, vdd)
     found["ota_noise_nv"] = parameters["OTA_NOISE"] * 1e9
     found["gate_noise_fa"] = parameters["PSEUDO_NOISE"] * 1e15
@@ -368,6 +413,7 @@ def figures(folder):
     figures = {
         "gain_error_db": abs(gain_db - found["transistor_gain_db"]),
         "model_gain_db": gain_db,
+        "own_gain_db": gain_db,
         "model_gain_quarter_step_db": gains[1][0],
         "transistor_gain_db": found["transistor_gain_db"],
         "model_phase_deg": phase,
@@ -379,7 +425,9 @@ def figures(folder):
         "model_settle_us": 1e6 * model_settle,
         "model_ready_us": 1e6 * ready - RELEASE_NS * 1e-3,
     }
-    figures.update(found)
+    figures.update({name: value for name, value in found.items() if math.isfinite(value)})
+    for note in notes:
+        print(f"note: {note}")
     return figures
 
 

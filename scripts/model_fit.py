@@ -82,7 +82,8 @@ def open_loop(frequency, gain):
 
     A0 is the gain at the lowest frequency and f1 the -3 dB point. f2 is the median over the
     points between 10 f1 and unity gain of f / tan(excess phase), where the excess phase is what
-    the first pole leaves, taken while it lies between 1 and 60 degrees.
+    the first pole leaves, taken while it lies between 1 and 60 degrees. A response that never
+    exceeds unity has no such points, and f2 is then infinite: no second pole is placed.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -92,7 +93,7 @@ def open_loop(frequency, gain):
         raise TableError("the response is not a rising sweep of finite values")
     magnitude = np.abs(gain)
     dc = magnitude[0]
-    if np.max(magnitude[:3]) > dc * 1.01 or dc < 10:
+    if np.max(magnitude[:3]) > dc * 1.01 or dc <= 0:
         raise TableError("the response is not flat at its low end")
     below = np.nonzero(magnitude < dc / math.sqrt(2))[0]
     if len(below) == 0 or below[0] == 0:
@@ -105,6 +106,8 @@ def open_loop(frequency, gain):
     phase = np.unwrap(np.angle(gain))
     if abs(phase[0]) > 5 * DEGREE:
         raise TableError("the response is not in phase at its low end")
+    if np.max(magnitude) <= 1:
+        return float(dc), pole1, math.inf
     excess = -phase - np.arctan(frequency / pole1)
     usable = (frequency > 10 * pole1) & (magnitude > 1) & (excess > 1 * DEGREE) & (excess < 60 * DEGREE)
     if usable.sum() < 3:

@@ -130,6 +130,32 @@ def test_open_loop_inverted_or_flat_fails():
         model_fit.open_loop(frequency[:5], gain[:5])
 
 
+@pytest.mark.parametrize("dc, pole1", [(0.15, 1.7e6), (0.6, 0.4e6)])
+def test_open_loop_below_unity_places_no_second_pole(dc, pole1):
+    frequency, gain = two_pole(dc, pole1, 100e6)
+    found = model_fit.open_loop(frequency, gain)
+    assert found[0] == pytest.approx(dc, rel=1e-4)
+    assert found[1] == pytest.approx(pole1, rel=0.02)
+    assert math.isinf(found[2])
+
+
+def test_open_loop_below_unity_inverted_or_garbled_fails():
+    frequency, gain = two_pole(0.15, 1.7e6, 100e6)
+    with pytest.raises(TableError):
+        model_fit.open_loop(frequency, -gain)
+    with pytest.raises(TableError):
+        model_fit.open_loop(frequency, np.zeros_like(gain))
+    gain[40] = np.nan
+    with pytest.raises(TableError):
+        model_fit.open_loop(frequency, gain)
+
+
+def test_open_loop_gain_above_unity_still_needs_its_second_pole():
+    frequency, gain = two_pole(1400, 6e3, 12e6)
+    with pytest.raises(TableError):
+        model_fit.open_loop(frequency[:80], gain[:80])
+
+
 # SETTLING
 
 def test_crossing_time_known_answer_both_directions():
@@ -220,6 +246,38 @@ def test_gate_current_noise_known_answer():
     assert model_bench.gate_current_noise({**found, "gate_noise_nv": 40.0}) == pytest.approx(2 * expected, rel=1e-9)
 
 
+# OPERATING POINT
+
+def test_solved_refuses_a_transient_operating_point():
+    log = "Note: Starting dynamic gmin stepping\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(TableError):
+        model_bench.solved(log, "model_caps")
+    assert model_bench.solved("cf_ff = 76.4\n", "model_caps") == "cf_ff = 76.4\n"
+
+
+# GATE LEAKAGE
+
+def test_gate_leakage_keeps_a_positive_split_and_clamps_the_rest():
+    notes = []
+    assert model_bench.gate_leakage(1.879, 2.379, notes) == 1.879
+    assert notes == []
+    for split in (-6.26, 0.0):
+        assert math.isinf(model_bench.gate_leakage(split, 2.819, notes))
+    assert len(notes) == 2 and "-6.26" in notes[0]
+    with pytest.raises(TableError):
+        model_bench.gate_leakage(math.nan, 2.379, [])
+
+
+def test_no_leakage_is_an_open_gate():
+    assert model_bench.conductance(math.inf) == 0.0
+    assert model_bench.conductance(2e9) == pytest.approx(0.5e-9, rel=1e-12)
+    open_gate = {**PARAMETERS, "OTA_GAIN": 100.0, "GATE_LEAK_OHM": math.inf}
+    assert abs(model_bench.response(open_gate, 16e3)) == pytest.approx(
+        abs(model_bench.response({**open_gate, "GATE_LEAK_OHM": 1e30}, 16e3)), rel=1e-9)
+    text = model_bench.testbench(open_gate, "tone", 50.0, 0.0, 1e-3)
+    assert ".GATE_LEAK_OHM(0.0)" in text
+
+
 # MODEL TABLES
 
 def test_model_table_reads_and_refuses(tmp_path):
@@ -255,3 +313,41 @@ def test_model_defaults_give_the_tt_gain_and_wake_up(tmp_path):
 def test_model_refuses_a_wrong_parameter(tmp_path):
     with pytest.raises(TableError):
         model_bench.icarus({"NO_SUCH_PARAMETER": 1.0}, "tone", 50.0, 0.0, 32 / 16e3, tmp_path)
+
+
+# A STARVED OTA
+# Parameters that the bench found at tt with the OTA's tail at one mirror unit
+# (250 nA); the transistors read -18.80 dB at 16 kHz.
+STARVED = {
+    "CIN_F": 2364.85e-15, "CF_F": 146.12e-15, "CGATE_F": 541.63e-15, "DETECTOR_R_OHM": 107.19e3,
+    "DETECTOR_C_F": 99.36e-15, "PSEUDO_R_OHM": 1.5604e9, "GATE_LEAK_OHM": 5.6915e9,
+    "OTA_GAIN": 0.14931, "OTA_POLE1_HZ": 1.7245e6, "OTA_POLE2_HZ": math.inf, "VCM_V": 0.0391,
+}
+
+
+def test_no_second_pole_is_written_as_zero():
+    text = model_bench.testbench(STARVED, "tone", 50.0, 0.0, 1e-3)
+    assert ".OTA_POLE2_HZ(0.0)" in text
+    assert "inf" not in text
+
+
+@pytest.mark.parametrize("leakage", [5.6915e9, math.inf])
+def test_starved_model_gain_is_low_and_matches_its_equations(tmp_path, leakage):
+    parameters = {**STARVED, "GATE_LEAK_OHM": leakage}
+    expected = 20 * math.log10(abs(model_bench.response(parameters, 16e3)))
+    assert expected == pytest.approx(-18.80, abs=0.05)
+    record, _ = model_bench.icarus(parameters, "tone", 50.0, 0.2e-3, 32 / 16e3, tmp_path)
+    gain, _ = model_bench.model_gain(record)
+    assert gain == pytest.approx(expected, abs=0.02)
+
+
+def test_no_second_pole_matches_a_far_one(tmp_path):
+    found = []
+    for pole2 in (math.inf, 1e15, 16e3):
+        parameters = {**STARVED, "OTA_GAIN": 30.0, "OTA_POLE1_HZ": 1e5, "OTA_POLE2_HZ": pole2}
+        record, _ = model_bench.icarus(parameters, "tone", 50.0, 0.2e-3, 32 / 16e3, tmp_path)
+        found.append(model_bench.model_gain(record))
+    assert found[0][0] == pytest.approx(found[1][0], abs=1e-6)
+    assert found[0][1] == pytest.approx(found[1][1], abs=1e-4)
+    # a second pole at the tone must show, so 0 is not read as a pole at DC
+    assert found[2][1] < found[0][1] - 10
