@@ -260,7 +260,7 @@ def solved(log, name):
     return log
 
 
-def block_figures(run, folder, notes):
+def block_figures(run, folder, notes, failures):
     found = {}
     log = solved(run("detector"), "model_detector")
     for name in ("detector_r_kohm", "detector_c_ff", "dark_r_kohm", "dark_c_ff", "detector_noise_nv", "dark_noise_nv"):
@@ -299,10 +299,18 @@ def block_figures(run, folder, notes):
             raise TableError(f"{name} reads {coarse:.4g} at {SETTLE_STEPS_NS[0]} ns and {fine:.4g} at {SETTLE_STEPS_NS[1]} ns")
     found.update(runs[1])
 
-    log = run("leakage", includes="logic")
-    found["pd_current_na"] = spice_run.printed(log, "pd_current_na")
-    if found["pd_current_na"] <= 0:
-        raise TableError("the power-down current is not positive")
+    # The whole pixel in power-down has the most fragile operating point of
+    # these decks, and no gain figure needs it. If it fails, the bench still
+    # prints what the other runs give before it exits with the error.
+    try:
+        log = run("leakage", includes="logic")
+        found["pd_current_na"] = spice_run.printed(log, "pd_current_na")
+    except TableError as error:
+        failures.append(f"power-down run: {error}")
+        notes.append("the model runs keep the model's own default power-down current")
+    else:
+        if found["pd_current_na"] <= 0:
+            raise TableError("the power-down current is not positive")
 
     # The transistor front end is the reference, so its deck gets no help with
     # the operating point. With a starved OTA tail it fell back to a transient
@@ -366,8 +374,9 @@ def model_parameters(found, vdd):
         "TAU_BIAS_NS": found["tau_bias_ns"],
         "TAU_VGB_NS": found["tau_vgb_ns"],
         "ACTIVE_CURRENT_A": found["active_current_ua"] * 1e-6,
-        "PD_CURRENT_A": found["pd_current_na"] * 1e-9,
     }
+    if "pd_current_na" in found:
+        parameters["PD_CURRENT_A"] = found["pd_current_na"] * 1e-9
     parameters["OTA_NOISE"] = ota_noise(parameters, found["amplifier_noise_uv"] * 1e-6)
     return parameters
 
@@ -385,8 +394,8 @@ def figures(folder):
                                  logic if includes == "logic" else ())
         return spice_run.simulate(f"model_{name}{suffix}", text, folder)
 
-    notes = []
-    found = block_figures(run, Path(folder), notes)
+    notes, failures = [], []
+    found = block_figures(run, Path(folder), notes, failures)
     parameters = model_parameters(found, vdd)
     found["ota_noise_nv"] = parameters["OTA_NOISE"] * 1e9
     found["gate_noise_fa"] = parameters["PSEUDO_NOISE"] * 1e15
@@ -428,6 +437,9 @@ def figures(folder):
     figures.update({name: value for name, value in found.items() if math.isfinite(value)})
     for note in notes:
         print(f"note: {note}")
+    if failures:
+        spice_table.report(figures)
+        raise TableError("; ".join(failures))
     return figures
 
 
