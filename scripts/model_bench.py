@@ -9,6 +9,7 @@ import json
 import math
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,7 @@ SETTLE_STEPS_NS = (20.0, 5.0)
 EN_AT, RELEASE_AT, STEP_AT = 1e-6, 9e-6, 15e-6   # benches/model_settle.sp
 RELEASE_NS = 5502.0
 STEP_WINDOW = 8e-6
+MAX_MODEL_SETTLE_S = 5e-3     # longest lead-in before a model record; the sine fit takes out the rest as drift
 
 
 # MODEL'S EQUATIONS
@@ -261,12 +263,36 @@ def solved(log, name):
 
 
 def block_figures(run, folder, notes, failures):
+    # The decks are independent, so they run side by side. The two settling
+    # runs write the same table and stay in order on one thread.
+    def settle_runs():
+        runs = []
+        for step in SETTLE_STEPS_NS:
+            run("settle", {"tstep": f"{step}n"}, suffix=f"_{int(step)}ns")
+            table = spice_table.read(folder / "model_settle.txt", ["time", "vout", "vcm", "vgb", "supply"], min_rows=500)
+            runs.append(settling(table, step))
+        return runs
+
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        jobs = {name: pool.submit(run, name) for name in ("detector", "caps", "ota", "chain")}
+        jobs["leakage"] = pool.submit(run, "leakage", includes="logic")
+        jobs["settle"] = pool.submit(settle_runs)
+    return block_results({name: job.exception() or job.result() for name, job in jobs.items()}, folder, notes, failures)
+
+
+def block_results(done, folder, notes, failures):
+    """The block figures from each deck's log (or table), or the error that its run raised."""
+    def result(name):
+        if isinstance(done[name], BaseException):
+            raise done[name]
+        return done[name]
+
     found = {}
-    log = solved(run("detector"), "model_detector")
+    log = solved(result("detector"), "model_detector")
     for name in ("detector_r_kohm", "detector_c_ff", "dark_r_kohm", "dark_c_ff", "detector_noise_nv", "dark_noise_nv"):
         found[name] = spice_run.printed(log, name)
 
-    log = solved(run("caps"), "model_caps")
+    log = solved(result("caps"), "model_caps")
     for name in ("cin_ff", "cf_ff", "cgate_ff", "cinput_ff", "pseudo_r_gohm", "gate_leak_gohm", "gate_noise_nv"):
         found[name] = spice_run.printed(log, name)
     for name in ("cin_ff", "cf_ff", "cgate_ff", "pseudo_r_gohm", "gate_noise_nv"):
@@ -277,7 +303,7 @@ def block_figures(run, folder, notes, failures):
     if math.isinf(found["gate_leak_gohm"]):
         found["gate_leak_split_gohm"] = split
 
-    log = solved(run("ota"), "model_ota")
+    log = solved(result("ota"), "model_ota")
     table = spice_table.read(folder / "model_ota_ac.txt", ["frequency", "gain_re", "gain_im"], min_rows=50)
     gain = table["gain_re"] + 1j * table["gain_im"]
     dc, found["ota_pole1_hz"], found["ota_pole2_hz"] = model_fit.open_loop(table["frequency"], gain)
@@ -288,11 +314,7 @@ def block_figures(run, folder, notes, failures):
                      f" ({dc:.4g} at {table['frequency'][0]:g} Hz)")
     found["amplifier_noise_uv"] = spice_run.printed(log, "output_noise_uv")
 
-    runs = []
-    for step in SETTLE_STEPS_NS:
-        run("settle", {"tstep": f"{step}n"}, suffix=f"_{int(step)}ns")
-        table = spice_table.read(folder / "model_settle.txt", ["time", "vout", "vcm", "vgb", "supply"], min_rows=500)
-        runs.append(settling(table, step))
+    runs = result("settle")
     for name in ("tau_bias_ns", "tau_vgb_ns", "settle_us"):
         coarse, fine = runs[0][name], runs[1][name]
         if abs(coarse - fine) > MAX_SETTLE_DISAGREEMENT * abs(fine):
@@ -303,7 +325,7 @@ def block_figures(run, folder, notes, failures):
     # these decks, and no gain figure needs it. If it fails, the bench still
     # prints what the other runs give before it exits with the error.
     try:
-        log = run("leakage", includes="logic")
+        log = result("leakage")
         found["pd_current_na"] = spice_run.printed(log, "pd_current_na")
     except TableError as error:
         failures.append(f"power-down run: {error}")
@@ -315,7 +337,7 @@ def block_figures(run, folder, notes, failures):
     # The transistor front end is the reference, so its deck gets no help with
     # the operating point. With a starved OTA tail it fell back to a transient
     # one at ss_cold, and a note says so.
-    log = run("chain")
+    log = result("chain")
     if "transient op started" in log.lower():
         notes.append("model_chain: the front end's operating point fell back to a transient one")
     found["transistor_gain_db"] = spice_run.printed(log, "transistor_gain_db")
@@ -402,16 +424,34 @@ def figures(folder):
     (Path(folder) / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
 
     # MODEL RUNS
+    # A high-pass far below the band (a starved OTA pulls the gates off Vcm and
+    # the pseudo-resistors up to tens of gigaohms) would need a lead-in of
+    # hundreds of milliseconds. The lead-in stops at MAX_MODEL_SETTLE_S, and
+    # what remains of the transient moves slowly over a record, where the sine
+    # fit takes it out as offset and drift.
     settle = max(0.2e-3, 10 * parameters["PSEUDO_R_OHM"] * parameters["CF_F"])
+    if settle > MAX_MODEL_SETTLE_S:
+        notes.append(f"the model's lead-in is {1e3 * MAX_MODEL_SETTLE_S:g} ms, short of ten high-pass time constants"
+                     f" ({1e3 * settle:.3g} ms)")
+        settle = MAX_MODEL_SETTLE_S
     tone_record = TONE_PERIODS / TONE_HZ
-    gains = [model_gain(icarus(parameters, "tone", step, settle, tone_record, folder)[0]) for step in (STEP_NS, STEP_NS / 4)]
+
+    # The two tone runs write one table and stay in order on one thread.
+    def tones():
+        return [model_gain(icarus(parameters, "tone", step, settle, tone_record, folder)[0]) for step in (STEP_NS, STEP_NS / 4)]
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        tone_job = pool.submit(tones)
+        noise_job = pool.submit(icarus, parameters, "noise", STEP_NS, settle, NOISE_RECORD_S, folder)
+        step_job = pool.submit(icarus, parameters, "step", STEP_NS, 0.0, STEP_WINDOW + 8e-6, folder)
+    gains = tone_job.result()
     if abs(gains[0][0] - gains[1][0]) > MAX_STEP_DISAGREEMENT_DB:
         raise TableError(f"the model's gain reads {gains[0][0]:.4f} dB at {STEP_NS} ns and {gains[1][0]:.4f} dB at a quarter")
 
-    noise, _ = icarus(parameters, "noise", STEP_NS, settle, NOISE_RECORD_S, folder)
+    noise, _ = noise_job.result()
     output_density = model_fit.density(noise["time"], noise["vout"], TONE_HZ, NOISE_BAND_HZ, NOISE_SEGMENT_S)
 
-    step, ready = icarus(parameters, "step", STEP_NS, 0.0, STEP_WINDOW + 8e-6, folder)
+    step, ready = step_job.result()
     step_at = ready + 2e-6
     window = step["time"] >= step_at - SAMPLE_NS * 1e-9
     peak = step["vout"][window][np.argmax(np.abs(step["vout"][window]))]
