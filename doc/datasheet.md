@@ -57,7 +57,7 @@ While `pd` is high every analog branch is off, the reset switches are open and `
 | settle | 1 | 0 | 0 | 6 cycles (`SETTLE_CYCLES`) |
 | ready | 1 | 0 | 1 | `pd` high |
 
-At 1 MHz `ready` rises 17 us after a release just after a rising clock edge, and the output has settled by then at every corner (see wake-up below). Raising `pd` returns the macro to power-down at once, from any state, and a `pd` pulse of 200 ns is enough to restart the sequence. `en`, `rst` and `ready` leave the always-on wake logic through isolation gates, so they are low in power-down.
+The sequencer steps along a Gray-coded path of four flip-flops, so exactly one flip-flop changes on each clock edge and the decoded `en`, `rst` and `ready` cannot glitch. The path is drawn for 8 bias and 6 settle cycles, and `BIAS_CYCLES` and `SETTLE_CYCLES` other than these are refused at elaboration. At 1 MHz `ready` rises 17 us after a release just after a rising clock edge, and the output has settled by then at every corner (see wake-up below). Raising `pd` returns the macro to power-down at once, from any state, and a `pd` pulse of 200 ns is enough to restart the sequence. `en`, `rst` and `ready` leave the always-on wake logic through isolation gates, so they are low in power-down.
 
 In operation the detector's rectified voltage appears on `det` against the dark detector's output, and the amplifier passes it with 30 dB of gain between a high-pass corner near 1 kHz, set by the pseudo-resistors, and a bandwidth of about 140 kHz. The pixel is meant to be read with the RF chopped at 16 kHz, where the gain, noise and NEP below are given.
 
