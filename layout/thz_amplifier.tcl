@@ -205,18 +205,24 @@ proc place_row {entries y} {
 }
 
 # Matched pairs: units placed left to right in a common-centroid sequence
-# with a dummy at each end, centred on the core's axis. The row's entry is
+# with a dummy at each end, centred on the core's axis. Units right of the
+# axis are mirrored, so the row is its own mirror image with the pair's nets
+# exchanged. The row's entry is
 # {sequence PATTERN {LETTER {type w l fingers nets} ...}}.
 proc place_sequence {row pattern units y} {
-    set count [string length $pattern]
-    lassign [dict get $units D] type w l nf
-    lassign [mos_size $type $w $l $nf] width
-    set x [expr {-($count*$width + ($count - 1)*0.5)/2.0}]
+    set widths {}
+    foreach letter [split $pattern ""] {
+        lassign [dict get $units $letter] type w l nf
+        lappend widths [lindex [mos_size $type $w $l $nf] 0]
+    }
+    set x [expr {-([tcl::mathop::+ {*}$widths] + ([llength $widths] - 1)*0.5)/2.0}]
     set placed {}
     set index 0
-    foreach letter [split $pattern ""] {
+    foreach letter [split $pattern ""] width $widths {
         lassign [dict get $units $letter] type w l nf nets
-        lappend placed [list [mos "X$row$index$letter" $type $w $l $nf $x $y] $nets]
+        set dev [mos "X$row$index$letter" $type $w $l $nf $x $y]
+        if {[dict get $dev cx] > 0} {dict set dev mirrored 1}
+        lappend placed [list $dev $nets]
         set x [expr {$x + $width + 0.5}]
         incr index
     }
@@ -243,10 +249,15 @@ proc tap_strip {kind net x1 x2 y} {
 # Sizes follow cells/thz_ota.sp, cells/thz_cmfb.sp, cells/thz_pseudo_resistor.sp
 # and cells/thz_amplifier.sp; widths are per finger. The left half of the core
 # carries the gatep side (gatep, foldn, driven, outn) and the right half its
-# mirror. The folding sinks (XMFP, XMFP2 and partners, 20 fingers each) and the
-# input pair (20 fingers each) are split into interdigitated two-finger units.
-# The pair's two rows swap A and B, so their common centroid is exact while
-# each row is the mirror image of itself with gatep and gaten exchanged.
+# mirror. Devices whose current is set elsewhere (the input pair, the cascodes,
+# the CMFB pairs, the CMFB diode and its steered sinks) are drawn as few wide
+# fingers. Mirrors of the bias block keep its 2 um finger width, because the
+# kit's current per um depends on finger width and a wider finger would move
+# the mirror ratio. The folding sinks (XMFP, XMFP2 and partners, 20 fingers
+# each) are therefore still interdigitated two-finger units.
+# The input pair is one row of four two-finger units a side in the order
+# ABBABAAB, whose A and B centroids both lie on the axis while the row is the
+# mirror image of itself with gatep and gaten exchanged.
 # The reset inverter is split into mirrored halves: a 0.1 fF difference in
 # rstb's coupling to gatep and gaten already moves the output by 1.5 mV at
 # release.
@@ -263,39 +274,34 @@ set rows {
         {XMQP/XMQN sg13_lv_pmos 2 0.13 2 {gatep rstb outn/gaten rstb outp}}
     } {gatep|gaten vdda outn|outp rst rstb}}
     {cascodes n vss {
-        {XMD sg13_lv_nmos 2 4 4 {vcmc vcmc vss}}
-        {XMSTN/XMSTP sg13_lv_nmos 2 4 4 {foldn vcmc vss/foldp vcmc vss}}
-        {XMKN/XMKP sg13_lv_nmos 4 4 6 {driven vbnc foldn/drivep vbnc foldp}}
+        {XMD sg13_lv_nmos 8 4 1 {vcmc vcmc vss}}
+        {XMSTN/XMSTP sg13_lv_nmos 8 4 1 {foldn vcmc vss/foldp vcmc vss}}
+        {XMKN/XMKP sg13_lv_nmos 8 4 3 {driven vbnc foldn/drivep vbnc foldp}}
     } {vss vcmc foldn|foldp vbnc driven|drivep}}
     {sinks n vss {sequence DABBAABBAABBAABBAABBAD {
         A {sg13_lv_nmos 2.12 4 2 {foldn vbn sfn}}
         B {sg13_lv_nmos 2.12 4 2 {foldp vbn sfp}}
-        D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
+        D {sg13_lv_nmos 2.12 4 1 {vss vss vss}}
     }} {vss foldn sfn vbn sfp foldp vss}}
     {sinks_lower n vss {sequence DABBAABBAABBAABBAABBAD {
         A {sg13_lv_nmos 2.12 4 2 {sfn vbn vss}}
         B {sg13_lv_nmos 2.12 4 2 {sfp vbn vss}}
-        D {sg13_lv_nmos 2.12 4 2 {vss vss vss}}
+        D {sg13_lv_nmos 2.12 4 1 {vss vss vss}}
     }} {vss sfn vbn sfp vss}}
     {sources p vdda {
         {XMT sg13_lv_pmos 2 1 16 {tail vbp vdda}}
         {XMSN/XMSP sg13_lv_pmos 2 1 6 {srcn vbp vdda/srcp vbp vdda}}
-        {XMCN/XMCP sg13_lv_pmos 2 0.5 6 {driven vbpc srcn/drivep vbpc srcp}}
+        {XMCN/XMCP sg13_lv_pmos 6 0.5 2 {driven vbpc srcn/drivep vbpc srcp}}
         {XMTB/XMTA sg13_lv_pmos 2 1 4 {tailb vbp vdda/taila vbp vdda}}
     } {vdda vbp tail srcn|srcp vbpc driven|drivep tailb|taila}}
-    {pair p tail {sequence DABBAABBAABD {
-        A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
-        B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
-        D {sg13_lv_pmos 7 1 2 {tail tail tail}}
-    }} {foldn gatep tail gaten foldp}}
-    {pair_upper p tail {sequence DBAABBAABBAD {
-        A {sg13_lv_pmos 7 1 2 {foldn gatep tail}}
-        B {sg13_lv_pmos 7 1 2 {foldp gaten tail}}
-        D {sg13_lv_pmos 7 1 2 {tail tail tail}}
+    {pair p tail {sequence DABBABAABD {
+        A {sg13_lv_pmos 17.5 1 2 {foldn gatep tail}}
+        B {sg13_lv_pmos 17.5 1 2 {foldp gaten tail}}
+        D {sg13_lv_pmos 17.5 1 1 {tail tail tail}}
     }} {foldn gatep tail gaten foldp}}
     {cmfb p {tailb taila} {
-        {XMBO/XMAO sg13_lv_pmos 2 1 4 {vss outn tailb/vss outp taila}}
-        {XMBR/XMAR sg13_lv_pmos 2 1 4 {vcmc vcm tailb/vcmc vcm taila}}
+        {XMBO/XMAO sg13_lv_pmos 4 1 2 {vss outn tailb/vss outp taila}}
+        {XMBR/XMAR sg13_lv_pmos 4 1 2 {vcmc vcm tailb/vcmc vcm taila}}
     } {vss tailb|taila outn|outp vcm vcmc}}
     {pseudo p vcm {
         {XRP1/XRN1 sg13_lv_pmos 0.5 8 1 {gatep vpr midp/gaten vpr midn}}
