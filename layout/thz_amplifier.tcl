@@ -178,8 +178,7 @@ proc hook {dev term net channel} {
 # device, or a mirrored pair whose right half takes the nets after the bar.
 # Each entry: names, type, w (per finger), l, fingers, D G S nets.
 
-proc place_row {entries y} {
-    set cursor 1.5
+proc place_row {entries y {cursor 1.5}} {
     set placed {}
     foreach entry $entries {
         lassign $entry names type w l nf nets
@@ -233,7 +232,7 @@ proc place_sequence {row pattern units y} {
 # A tap strip runs under each row (ptap to vss, or ntap in the row's well) and
 # its metal1 continues to the spine of its net.
 
-proc tap_strip {kind net x1 x2 y} {
+proc tap_strip {kind net x1 x2 y {local 0}} {
     global taps
     if {$kind eq "n"} {
         rect psd $x1 $y $x2 [expr {$y + 0.6}]
@@ -242,7 +241,7 @@ proc tap_strip {kind net x1 x2 y} {
         rect nsd $x1 $y $x2 [expr {$y + 0.6}]
         rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.17}] [expr {$x2 - 0.2}] [expr {$y + 0.43}]
     }
-    lappend taps [list $net $x1 $x2 [expr {$y + 0.3}]]
+    if {!$local} {lappend taps [list $net $x1 $x2 [expr {$y + 0.3}]]}
 }
 
 # DESIGN
@@ -257,7 +256,8 @@ proc tap_strip {kind net x1 x2 y} {
 # each) are therefore still interdigitated two-finger units.
 # The input pair is one row of four two-finger units a side in the order
 # ABBABAAB, whose A and B centroids both lie on the axis while the row is the
-# mirror image of itself with gatep and gaten exchanged.
+# mirror image of itself with gatep and gaten exchanged. The CMFB pairs sit
+# beyond it in the same row to save a channel of height.
 # The reset inverter is split into mirrored halves: a 0.1 fF difference in
 # rstb's coupling to gatep and gaten already moves the output by 1.5 mV at
 # release.
@@ -298,11 +298,10 @@ set rows {
         A {sg13_lv_pmos 17.5 1 2 {foldn gatep tail}}
         B {sg13_lv_pmos 17.5 1 2 {foldp gaten tail}}
         D {sg13_lv_pmos 17.5 1 1 {tail tail tail}}
-    }} {foldn gatep tail gaten foldp}}
-    {cmfb p {tailb taila} {
+    }} {tailb|taila outn|outp vss vcm vcmc foldn gatep tail gaten foldp} {{tailb taila} {
         {XMBO/XMAO sg13_lv_pmos 4 1 2 {vss outn tailb/vss outp taila}}
         {XMBR/XMAR sg13_lv_pmos 4 1 2 {vcmc vcm tailb/vcmc vcm taila}}
-    } {vss tailb|taila outn|outp vcm vcmc}}
+    }}}
     {pseudo p vcm {
         {XRP1/XRN1 sg13_lv_pmos 0.5 8 1 {gatep vpr midp/gaten vpr midn}}
         {XRP2/XRN2 sg13_lv_pmos 0.5 8 1 {midp vpr outn/midn vpr outp}}
@@ -341,9 +340,9 @@ set row_y {}
 set y 0.0
 set index 0
 foreach row $rows {
-    lassign $row name kind bulks entries channel
+    lassign $row name kind bulks entries channel outer
     set height 0.0
-    foreach entry [row_entries $entries] {
+    foreach entry [concat [row_entries $entries] [lindex $outer 1]] {
         set height [expr {max($height, [lindex $entry 2] + 0.74)}]
     }
     dict set row_y $index $y
@@ -356,24 +355,13 @@ foreach row $rows {
 set rows_top $y
 
 # ROWS
-set taps {}
-set index 0
-foreach row $rows {
-    lassign $row name kind bulks entries
-    set y [dict get $row_y $index]
-    if {[lindex $entries 0] eq "sequence"} {
-        set placed [place_sequence $index [lindex $entries 1] [lindex $entries 2] [expr {$y + 1.2}]]
-    } else {
-        set placed [place_row $entries [expr {$y + 1.2}]]
-    }
-    set top $y
-    foreach item $placed {
-        lassign $item dev nets
-        foreach term {D G S} net $nets {hook $dev $term $net $index}
-        set top [expr {max($top, [dict get $dev y2])}]
-    }
+# A row may end in an outer part, {bulks entries}, whose mirrored pairs sit
+# beyond the main part in wells of their own. The main part's tap then reaches
+# its net's track through a riser at each end, because a metal1 line to the
+# spines would cross the outer taps.
 
-    # One well for each bulk net; a second one takes the right half of the row.
+# One well for each bulk net; a second one takes the right half of the group.
+proc wells {kind bulks placed y top index local} {
     foreach bulk $bulks side [expr {[llength $bulks] == 1 ? "all" : "left right"}] {
         set x1 1e9
         set x2 -1e9
@@ -384,10 +372,52 @@ foreach row $rows {
             set x1 [expr {min($x1, [dict get $dev x1])}]
             set x2 [expr {max($x2, [dict get $dev x2])}]
         }
-        tap_strip $kind $bulk [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $y
+        tap_strip $kind $bulk [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $y $local
+        if {$local} {
+            hwire m1 [expr {$y + 0.3}] [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] 0.4
+            foreach x [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]] {
+                stack $x [expr {$y + 0.3}] 1 4
+                riser $bulk $x [expr {$y + 0.3}] $index
+            }
+        }
         if {$kind eq "p"} {
             rect nwell [expr {$x1 - 0.8}] [expr {$y - 0.4}] [expr {$x2 + 0.8}] [expr {$top + 0.3}]
         }
+    }
+}
+
+set taps {}
+set index 0
+foreach row $rows {
+    lassign $row name kind bulks entries channel outer
+    set y [dict get $row_y $index]
+    if {[lindex $entries 0] eq "sequence"} {
+        set placed [place_sequence $index [lindex $entries 1] [lindex $entries 2] [expr {$y + 1.2}]]
+    } else {
+        set placed [place_row $entries [expr {$y + 1.2}]]
+    }
+    set groups [list [list $bulks $placed [expr {$outer ne ""}]]]
+    if {$outer ne ""} {
+        set half 0.0
+        foreach item $placed {
+            set dev [lindex $item 0]
+            set half [expr {max($half, abs([dict get $dev x1]), abs([dict get $dev x2]))}]
+        }
+        set outer_placed [place_row [lindex $outer 1] [expr {$y + 1.2}] [expr {$half + 4.0}]]
+        lappend groups [list [lindex $outer 0] $outer_placed 0]
+        set placed [concat $placed $outer_placed]
+    }
+    set top $y
+    foreach item $placed {
+        lassign $item dev nets
+        foreach term {D G S} net $nets {hook $dev $term $net $index}
+        set top [expr {max($top, [dict get $dev y2])}]
+    }
+
+    # wells and taps
+    foreach group $groups {
+        lassign $group group_bulks group_placed local
+        wells $kind $group_bulks $group_placed $y $top $index $local
     }
     incr index
 }

@@ -92,7 +92,7 @@ The two plots come from the clean-clone run's tt folders, drawn by `python3 scri
 
 ![Drawn amplifier core](doc/thz_amplifier_layout.png)
 
-The core is mirror-symmetric about its vertical axis, with the gatep half of the circuit on the left. The input pair sits in one row of four units a side, each two fingers of 17.5 um, in the order ABBABAAB with a dummy finger at each end, so both halves share one centroid on the axis. The cascodes, the CMFB pairs, the CMFB diode and the steered sinks are also drawn as a few wide fingers. Mirrors of the bias block keep its 2 um finger width, because the kit's current per um changes with finger width (an NMOS finger of 10.6 um at 4 um length carries 29% more per um than one of 2 um). The folding sinks therefore stay in two rows of interdigitated two-finger units, and the tail and the PMOS sources keep their fingers. The extraction holds 175 transistors, 240 before this arrangement. The capacitor array holds 36 input units and one feedback unit a side in a point-symmetric pattern with a ring of dummies. Every gate track has a supply track beside it, and the reset lines run outermost. The plot is drawn from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/thz_amplifier.gds doc/thz_amplifier_layout.png --width 700`.
+The core is mirror-symmetric about its vertical axis, with the gatep half of the circuit on the left. The input pair sits in one row of four units a side, each two fingers of 17.5 um, in the order ABBABAAB with a dummy finger at each end, so both halves share one centroid on the axis. The CMFB pairs share its row, in wells of their own. The cascodes, the CMFB pairs, the CMFB diode and the steered sinks are also drawn as a few wide fingers. Mirrors of the bias block keep its 2 um finger width, because the kit's current per um changes with finger width (an NMOS finger of 10.6 um at 4 um length carries 29% more per um than one of 2 um). The folding sinks therefore stay in two rows of interdigitated two-finger units, and the tail and the PMOS sources keep their fingers. The core measures 235.2 by 241.4 um, and its extraction holds 175 transistors (240 before this arrangement). The capacitor array holds 36 input units and one feedback unit a side in a point-symmetric pattern with a ring of dummies. Every gate track has a supply track beside it, and the reset lines run outermost. The plot is drawn from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/thz_amplifier.gds doc/thz_amplifier_layout.png --width 700`.
 
 ## Use
 
