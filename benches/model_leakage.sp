@@ -7,11 +7,13 @@ model_leakage: current into vdda, vddd and ibias in power-down
 .option chgtol=1e-16
 
 * The pixel starts in power-down, where most nodes hang on off devices, and
-* its operating point needs ngspice's default gmin and more DC iterations
-* (as the wake-up bench). A failed operating point would fall back to a
-* transient one, so the current is taken from the transient that follows,
-* with the clock running.
-.option gmin=1e-12 itl1=1000
+* its operating point needs more DC iterations. It keeps the configuration's
+* gmin: with ngspice's default gmin, as in the wake-up bench, gmin stepping
+* failed at ss_cold with a starved OTA tail, while this setting converged
+* there and at every corner of the working pixel. A failed operating point
+* would fall back to a transient one, so the current is taken from the
+* transient that follows, with the clock running.
+.option itl1=1000
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
