@@ -53,7 +53,7 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 
 - **Extracted operating point at ss_cold.** With the default gmin the extracted core's operating point failed at ss_cold; the transient fallback left the gates, which hang on gigaohm pseudo-resistors, 330 mV off Vcm, and chain_ac read 7.8 dB of gain. The schematic had converged. Fix: gmin = 1e-15 in both configurations; it has no effect on the kit's PSP and rppd models, and chain_ac prints the gates' DC at every corner.
 - **Whole-pixel operating point at ss_cold.** With the drawn core the wake-up bench's operating point (the pixel in power-down) failed at ss_cold and at ss with bcs passives: gmin stepping, source stepping and the transient fallback all stopped, in the clean-clone sign-off run and with gmin at 1e-15 or 1e-12 alike. Fix: the wake-up deck sets ngspice's default gmin and itl1 = 1000, after which gmin stepping finishes at both corners. Reruns with `signoff sim` gave 7.66 us of wake-up at ss_cold and 7.12 us at ss with bcs passives (`benches/crossed_corners.toml`), with tt and ff_hot unchanged. `doc/crossed_corners.md` still shows the failed run at ss with bcs passives, as `make crossed` recorded it. The AM run's operating point converged without the change.
-- **Reset step of 56 mV extracted.** The first drawn core gave 56 mV at release against 0.42 mV on the schematic. rst and rstb coupled to gatep and gaten unequally (5.4 and 6.8 fF against 6.3 and 4.7 fF), and at release a charge difference moves the output by about dQ/Cf, so 0.1 fF of asymmetry from a 1.2 V edge is already 1.5 mV. Fix: a mirror-symmetric core, with the left half's devices and wires the mirror image of the right half's, gate tracks never beside rst or rstb, the inverter split into mirrored halves, and the input pair in two rows that swap its units. The extracted step is now 0.03 mV at tt and 0.12 mV at ff_hot.
+- **Reset step of 56 mV extracted.** The first drawn core gave 56 mV at release against 0.42 mV on the schematic. rst and rstb coupled to gatep and gaten unequally (5.4 and 6.8 fF against 6.3 and 4.7 fF), and at release a charge difference moves the output by about dQ/Cf, so 0.1 fF of asymmetry from a 1.2 V edge is already 1.5 mV. Fix: a mirror-symmetric core, with the left half's devices and wires the mirror image of the right half's, gate tracks never beside rst or rstb, the inverter split into mirrored halves, and the input pair in two rows that swap its units. The extracted step is now 0.03 mV at tt and 0.12 mV at ff_hot. (The pair was later redrawn as one row of wide fingers; see Sign-off time.)
 - **Gain 3.8 dB low after the first symmetric layout.** Gate tracks lay next to output tracks in the reset and capacitor channels, adding up to 34 fF to the 62.5 fF feedback capacitor. Fix: a supply track between every gate track and output track; 8 to 10 fF remains from the capacitor units' own fringe and the switches.
 - **Gain centring with the drawn core.** The parasitics above and the 58 fF from each gate to its input left the extracted gain at 28.86 to 29.13 dB with 33 input units. Fix: 36 units, the largest count whose centroid can lie exactly on the array's centre with the feedback units beside it; the gain is 29.60 to 29.87 dB.
 
@@ -81,3 +81,15 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 ### Overload
 - **ngspice's meas refuses a noise sweep**, and the figure came out as none while the run still ended well. Fix: the noise-spectrum deck reads its point by index, and the overload and plot reports check every corner's figures themselves.
 - **The first cut's 3.4 ms overload recovery was not reproduced.** With the 50 mV band the extracted core recovers in 518 to 646 us; 6 ms after the chopping the common mode still sits 5.6 to 7.2 mV above Vcm, so a tighter band gives a much longer figure.
+
+## Sign-off time
+
+Figures in this part come from single `signoff sim signoff/pixel.toml BENCH --corner tt` runs and from a 3 us profile deck (the whole pixel awake with the AM carrier on, ngspice's `rusage all`), on this 8-core machine while other runs shared it. Times from runs that did not start together differ by up to 20% with the load, so each comparison below names runs made side by side where it could.
+
+- **The drawn core extracted every finger as a device.** Magic gives each finger its own device, so the core held 240 MOS instances (16 of them shorted dummies) against about 30 in its schematic. Drawing every group as a few wide fingers failed first: the kit's current per um depends on the finger's width (at L = 4 um and tt an NMOS finger carries 2.31 uA/um at 2 um and 2.98 uA/um at 10.6 um), so wide sinks and tails no longer mirrored the bias block's 2 um units, and chain_ac read -0.05 dB of gain with the output common mode at 0.049 V. Sinks of single 4.24 um fingers left the output common mode 76.5 mV off Vcm. Fix: only the pair, the cascodes, the CMFB pairs and diode and the steered sinks, whose currents are set elsewhere or by devices of the same shape, became wide fingers, and the mirrors keep 2 um fingers. The core now extracts to 175 MOS instances and the profile deck ran 21% faster (84.9 s against 107.7 s, side by side).
+- **The logic cost more than the analog.** Without the logic the profile deck took 4.5 ms an iteration against 10.2 ms with it, and 288 of its 382 instances were the nine flip-flops (32 transistors each). Fix: the sequencer's seven flip-flops (a binary count and three registered outputs) became four on a Gray-coded path, with decodes that take every bit through one gate only, so no output can glitch. The sequencer fell from 292 to 230 transistors. With the bias block's merge below, the profile deck ran 112.1 s against 136.3 s.
+- **Series-parallel unit groups in the bias block.** Each group's parallel strings were separate devices. Joining them into stacks of wider devices with the same 2 um fingers keeps the area, so the mismatch, and left chain_ac at tt unchanged to the last printed digit (29.757 dB). The bias block fell from 55 to 37 MOS instances. The rppd divider was left as 25 units: one long rppd carries the same mismatch as its units in series (0.061% against 0.062% over 150 instances), but its instances are cheap.
+- **The AM run's other decks ran before its transient.** The 0.05 ns reference took 2 min 21 s at tt. Fix: the gain and reference decks run beside the transient.
+- **The AM run waited behind the wake-up runs.** signoff starts runs in the order of the rows, and the locked rows put the 13 wake-up runs ahead of the AM run, so it began 12 to 19 minutes into the sign-off. Listing its bench first changed nothing. Fix: CI gives signoff four runs a core, so every run starts at once, and the AM bench raises its own priority, so the other runs share the remaining cores around it.
+- **The model bench ran its decks one after another** (2 min 24 s at tt). Fix: its decks and its model runs go side by side (59 s at tt), which also shortens the fault stage that reruns it at every corner after the specification's runs.
+- **KLU.** In the profile deck KLU in place of Sparse 1.3 saved 3% when both ran side by side, so the matrix is not the cost. It is not used.
