@@ -90,6 +90,6 @@ Figures in this part come from single `signoff sim signoff/pixel.toml BENCH --co
 - **The logic cost more than the analog.** Without the logic the profile deck took 4.5 ms an iteration against 10.2 ms with it, and 288 of its 382 instances were the nine flip-flops (32 transistors each). Fix: the sequencer's seven flip-flops (a binary count and three registered outputs) became four on a Gray-coded path, with decodes that take every bit through one gate only, so no output can glitch. The sequencer fell from 292 to 230 transistors. With the bias block's merge below, the profile deck ran 112.1 s against 136.3 s.
 - **Series-parallel unit groups in the bias block.** Each group's parallel strings were separate devices. Joining them into stacks of wider devices with the same 2 um fingers keeps the area, so the mismatch, and left chain_ac at tt unchanged to the last printed digit (29.757 dB). The bias block fell from 55 to 37 MOS instances. The rppd divider was left as 25 units: one long rppd carries the same mismatch as its units in series (0.061% against 0.062% over 150 instances), but its instances are cheap.
 - **The AM run's other decks ran before its transient.** The 0.05 ns reference took 2 min 21 s at tt. Fix: the gain and reference decks run beside the transient.
-- **The AM run waited behind the wake-up runs.** signoff starts runs in the order of the rows, and the locked rows put the 13 wake-up runs ahead of the AM run, so it began 12 to 19 minutes into the sign-off. Listing its bench first changed nothing. Fix: CI gives signoff four runs a core, so every run starts at once, and the AM bench raises its own priority, so the other runs share the remaining cores around it.
+- **The AM run waited behind the wake-up runs.** signoff starts the runs in the order of the rows that need them, locked rows first, and the locked rows put the 13 wake-up runs ahead of the AM run, so it began 12 to 19 minutes into the sign-off. The order of the [[bench]] entries does not set it. Fix: CI gives signoff four runs a core, so every run starts at once, and the AM bench raises its own priority, so the other runs share the remaining cores around it.
 - **The model bench ran its decks one after another** (2 min 24 s at tt). Fix: its decks and its model runs go side by side (59 s at tt), which also shortens the fault stage that reruns it at every corner after the specification's runs.
 - **KLU.** In the profile deck KLU in place of Sparse 1.3 saved 3% when both ran side by side, so the matrix is not the cost. It is not used.
