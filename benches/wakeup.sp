@@ -2,8 +2,8 @@ Pixel wake-up, ready and power-down again
 .include ../cells/thz_pixel.sp
 .include bench_sources.sp
 
-* The kit cells' Newton iterations stall at clock edges on the switched
-* supply with the default charge tolerance, so it is tightened here.
+* Tight charge tolerance for the truncation error of the logic's small node
+* charges at clock edges.
 .option chgtol=1e-16
 
 * The whole pixel starts in power-down, where most nodes hang on off devices.
@@ -16,7 +16,7 @@ Pixel wake-up, ready and power-down again
 * in power-down, so the synchroniser first samples one full period later,
 * which is the slowest release phase. pd rises again 41 us after release,
 * once the output has been judged at 40 us.
-.param trel=5.002u tsleep={trel+41u} tstep=5n
+.param trel=5.002u tsleep={trel+41u} tstep=50n
 .csparam tstop={trel+61.5u}
 .csparam tstep={tstep}
 
@@ -36,6 +36,16 @@ cload_ready ready 0 1p
 * CLOCK AND POWER-DOWN
 vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 rclk clk_drive clk 1k
+
+* Breakpoints only, connected to nothing. ngspice starts after each corner
+* with at most a tenth of the time to the next one, so corners 2 and 0.5 ns
+* before every clock edge and 0.25 and 0.5 ns into it keep the first steps
+* of each edge near 25 ps after long quiet steps. A longer step lets the
+* flops' Newton iteration overshoot (PSP has no voltage limiting) until PSP
+* returns NaN, and ngspice retries a failed step from its last iterate, so
+* the run ends with "timestep too small".
+vedges edges 0 pulse(0 1 498n 1.5n 0.25n 0.75n 500n)
+
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0 {tsleep} 0 {tsleep+1n} {vddd})
 rpd pd_drive pd 1k
 

@@ -56,10 +56,17 @@ def settling_time(time, signals, release):
     last = release
     for signal, band in signals:
         final = float(np.interp(end, time, signal))
-        outside = np.nonzero(np.abs(signal[chosen] - final) > band)[0]
+        error = signal - final
+        outside = np.nonzero(np.abs(error[chosen]) > band)[0]
         if len(outside):
             index = np.nonzero(chosen)[0][outside[-1]]
-            last = max(last, time[min(index + 1, len(time) - 1)])
+            if index + 1 < len(time):
+                # Interpolated entry into the band, so the figure does not move with the step.
+                level = np.copysign(band, error[index])
+                fraction = (error[index] - level) / (error[index] - error[index + 1])
+                last = max(last, time[index] + fraction * (time[index + 1] - time[index]))
+            else:
+                last = max(last, time[index])
     return last - release
 
 
