@@ -44,8 +44,8 @@ echo "vgb_v = $&vgb_v"
 * det settles with Cin against near 110 kOhm, so 3 us leaves under 1e-5 of
 * the shift. The means are time-weighted over the simulator's own steps.
 if chain_settings = 1
-  option method=trap trtol=7 chgtol=1e-16
-  tran 5n $&settle 0 5n
+  option method=trap trtol=7
+  tran 5n $&settle 0 50n
 else
   option method=gear
   tran $&reference_step $&settle 0 $&reference_step

@@ -36,15 +36,32 @@ rs_n en rf_n 50
 .ends
 
 * Time-step guide for the AM runs, connected to nothing else. While env is
-* high, the truncation error of three 1 fF capacitors, driven in three
+* high, the truncation error of three 100 fF capacitors, driven in three
 * phases at 500 MHz, holds the trapezoidal step near 0.4 ns whatever the
 * carrier's phase. While env is low the step grows to the run's cap. The
-* step follows from trtol = 7, reltol = 1e-4 and chgtol = 1e-16.
+* step follows from trtol = 7, reltol = 1e-4 and ngspice's default chgtol
+* (1e-14), which sets the tolerance of charges this small.
 .subckt bench_step_guide env amplitude=2.94m
 bguide_a a 0 v={amplitude}*v(env)*sin(3.14159265e9*time)
 bguide_b b 0 v={amplitude}*v(env)*sin(3.14159265e9*time + 2.0943951)
 bguide_c c 0 v={amplitude}*v(env)*sin(3.14159265e9*time + 4.1887902)
-cguide_a a 0 1f
-cguide_b b 0 1f
-cguide_c c 0 1f
+cguide_a a 0 100f
+cguide_b b 0 100f
+cguide_c c 0 100f
+.ends
+
+* Breakpoints for the whole-pixel runs, connected to nothing else. ngspice
+* starts after each breakpoint with at most a tenth of the time to the next
+* one. A long first step into a clock edge, or into the sequencer's power-up
+* or power-down after a pd edge, lets the flops' Newton iteration overshoot
+* (PSP has no voltage limiting) until PSP returns NaN, and ngspice retries a
+* failed step from its last iterate, so the run ends with "timestep too
+* small". Corners 2 and 0.5 ns before every edge of the 1 MHz clock and 0.25
+* and 0.5 ns into it start each edge near 25 ps. After a pd edge at t0 the
+* corners double in spacing up to 256 ns, so the step grows by about a tenth
+* of the time since the edge while the switched supply moves.
+.subckt bench_breakpoints edges release sleep trel=1 tsleep=1
+vedges edges 0 pulse(0 1 498n 1.5n 0.25n 0.75n 500n)
+vrelease release 0 pwl(0 0 {trel+1.5n} 0 {trel+2n} 1 {trel+3n} 0 {trel+5n} 1 {trel+9n} 0 {trel+17n} 1 {trel+33n} 0 {trel+65n} 1 {trel+129n} 0 {trel+257n} 1)
+vsleep sleep 0 pwl(0 0 {tsleep+1.5n} 0 {tsleep+2n} 1 {tsleep+3n} 0 {tsleep+5n} 1 {tsleep+9n} 0 {tsleep+17n} 1 {tsleep+33n} 0 {tsleep+65n} 1 {tsleep+129n} 0 {tsleep+257n} 1)
 .ends

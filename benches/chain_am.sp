@@ -3,10 +3,6 @@ Whole pixel, one 16 kHz square-wave AM period on a 100 MHz carrier
 .include am_carrier.sp
 .include bench_sources.sp
 
-* The kit cells' Newton iterations stall at clock edges on the switched
-* supply with the default charge tolerance, so it is tightened here.
-.option chgtol=1e-16
-
 * ready rises 17 us after the release, so the carrier starts 5 us after ready
 * and the baseline before it keeps more than a tenth of a half period.
 .param trel=2.002u tam=24u half=31.25u
@@ -31,6 +27,7 @@ vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
 rpd pd_drive pd 1k
+xbreakpoints clock_breaks release_breaks sleep_breaks bench_breakpoints trel={trel} tsleep={tam+4*half}
 venvelope envelope 0 pulse(0 1 {tam} 1n 1n {half} {2*half})
 xguide envelope bench_step_guide
 
@@ -57,9 +54,9 @@ save v(outp) v(outn) v(vdet_probe) v(envelope) v(ready) v(vgb) v(xpix.xfront.det
 * INTEGRATION
 * Gear with the 5 ns cap read the rectified voltage twice too large.
 * Trapezoidal steps held near 0.4 ns by the guide read it within about 1%
-* of gear at 0.05 ns, and the step grows to 5 ns while the carrier is off.
+* of gear at 0.05 ns, and the step grows to 50 ns while the carrier is off.
 option method=trap trtol=7
-tran 5n $&tstop 0 5n
+tran 5n $&tstop 0 50n
 
 * STEPS WHILE THE CARRIER IS ON
 let points = length(time)

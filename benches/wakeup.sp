@@ -2,10 +2,6 @@ Pixel wake-up, ready and power-down again
 .include ../cells/thz_pixel.sp
 .include bench_sources.sp
 
-* Tight charge tolerance for the truncation error of the logic's small node
-* charges at clock edges.
-.option chgtol=1e-16
-
 * The whole pixel starts in power-down, where most nodes hang on off devices.
 * Its operating point failed at ss_cold with the extracted core (gmin stepping,
 * source stepping and the transient fallback all stopped). ngspice's default
@@ -37,14 +33,9 @@ cload_ready ready 0 1p
 vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 rclk clk_drive clk 1k
 
-* Breakpoints only, connected to nothing. ngspice starts after each corner
-* with at most a tenth of the time to the next one, so corners 2 and 0.5 ns
-* before every clock edge and 0.25 and 0.5 ns into it keep the first steps
-* of each edge near 25 ps after long quiet steps. A longer step lets the
-* flops' Newton iteration overshoot (PSP has no voltage limiting) until PSP
-* returns NaN, and ngspice retries a failed step from its last iterate, so
-* the run ends with "timestep too small".
-vedges edges 0 pulse(0 1 498n 1.5n 0.25n 0.75n 500n)
+* Breakpoints at the clock's edges and after both pd edges, connected to
+* nothing, keep the first steps into each change short.
+xbreakpoints clock_breaks release_breaks sleep_breaks bench_breakpoints trel={trel} tsleep={tsleep}
 
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0 {tsleep} 0 {tsleep+1n} {vddd})
 rpd pd_drive pd 1k

@@ -86,7 +86,7 @@ operating point with the carrier off.
 
 - Reference: gear, steps of at most 0.05 ns.
 - Quarter step: gear, steps of at most 0.0125 ns, against the reference.
-- Run settings: trapezoidal, trtol = 7, chgtol = 1e-16, 5 ns cap, step guide, against the reference.
+- Run settings: trapezoidal, trtol = 7, default chgtol, 50 ns cap, step guide, against the reference.
 
 | Corner | vgb (V) | Reference (uV) | Quarter step (%) | Run settings (uV) | Run settings (%) | Largest step (ns) | Points |
 |---|---|---|---|---|---|---|---|
