@@ -23,7 +23,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Latch clock gate leaked in power-down.** sg13g2_lgcp_1 drew 15.6 nA from vddd at tt because its clock inverters toggle while the gate is closed. Fix: an and2 with the clock on its bottom NMOS (1.2 nA).
 - **vddd_sw dipped 12% at clock edges with 0.5 pF.** Fix: 1 pF (55 mV dip at tt).
-- **Transient runs stopped with "Timestep too small" at clock edges.** It happened only with the sequencer on the switched supply, at tt and ss_cold, at a different edge for each small change of options. Tolerance changes moved the failure but did not remove it. Fix: the whole-pixel benches tighten the charge tolerance (chgtol = 1e-16) and cap the time step at 5 ns, which ran at all three corners.
+- **Transient runs stopped with "Timestep too small" at clock edges.** It happened only with the sequencer on the switched supply, at tt and ss_cold, at a different edge for each small change of options. Tolerance changes moved the failure but did not remove it. Fix: the whole-pixel benches tighten the charge tolerance (chgtol = 1e-16) and cap the time step at 5 ns, which ran at all three corners. (The cause was found later; see Sign-off time.)
 
 ## Whole-pixel benches
 
@@ -38,7 +38,7 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 
 - **Power-down current after a wake cycle.** With the first cut's logic the wake-up bench, once it went through wake, ready and power-down again, read 729.6 nA at ff_hot (vddd 719.5 nA, 171 pC over 20 us). vddd_sw sagged slowly through mid-supply into the input inverters of the nor2b cells that synthesis had chosen for the isolation ANDs. Fix: kit and2 cells instantiated under SYNTHESIS, the switched signal on the input whose NMOS is in series with the one that awake cuts, and an NMOS on pd that empties vddd_sw in about 0.15 us. The reading is now 50.1 nA, the same as before the release.
 - **The slowest release phase was never simulated.** The and2 clock gate passed a shortened clock pulse when pd fell in the high phase, and the synchroniser caught it at every corner (ready at 16.00 us). Fix: an or2 gate holds clk_seq high in power-down, so a release never makes an edge and a release just after a rising edge is the slowest case (ready at 17.00 us). This supersedes the and2 clock gate of the first cut.
-- **Timestep stalls, cause not found.** Without chgtol the tt run stopped at 8.5 us on a falling clock edge, and with a 20 ns step cap at 31.0 us; each failure named the ibias pin node, not the switched supply, and replacing the bench's ibias mirror with a resistor did not help. The whole-pixel decks keep chgtol = 1e-16 and the 5 ns cap.
+- **Timestep stalls, cause not found.** Without chgtol the tt run stopped at 8.5 us on a falling clock edge, and with a 20 ns step cap at 31.0 us; each failure named the ibias pin node, not the switched supply, and replacing the bench's ibias mirror with a resistor did not help. The whole-pixel decks keep chgtol = 1e-16 and the 5 ns cap. (The cause was found later; see Sign-off time.)
 
 ### Amplifier and bias
 
@@ -86,6 +86,8 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 
 Figures in this part come from single `signoff sim signoff/pixel.toml BENCH --corner tt` runs and from a 3 us profile deck (the whole pixel awake with the AM carrier on, ngspice's `rusage all`), on this 8-core machine while other runs shared it. Times from runs that did not start together differ by up to 20% with the load, so each comparison below names runs made side by side where it could.
 
+- **The timestep stall behind the 5 ns cap.** With a 50 ns cap the wake-up bench stopped with "timestep too small" within picoseconds of a clock edge. Cause: after a long quiet step ngspice took its first steps into an edge at 0.1, 0.2 and 0.4 ns, and the flops' Newton iteration overshot (the kit's PSP has no voltage limiting), now and then to 1e6 V or more, where PSP returns NaN. ngspice cuts a failed step by 8 but retries from the failed iterate, so every retry started from NaN and the run ended at the smallest step. The node it named was only the first in its list. A logic-only deck (wake logic, power switch and sequencer, 50 ns cap) stopped at 4.5003 us the same way, and a wrapper around the kit's compiled models showed the non-finite outputs at the 0.4 ns attempt. The 5 ns cap had worked because the truncation error then cut the first step of each edge to 3 to 13 ps, and chgtol = 1e-16 because it did the same after a pd edge. KLU, noopiter, itl4, gmin, rshunt and trapezoidal integration all left the first step long and did not help. Fix: unconnected sources put breakpoints 2 and 0.5 ns before every clock edge and 0.25 and 0.5 ns into it, and at doubling spacings up to 256 ns after each pd edge, so every change starts near 25 ps. The cap is then 50 ns and chgtol its default. With the breakpoints at the clock edges alone and chgtol kept at 1e-16 the wake-up bench at tt took 555 s of CPU against 720 s, because its 132 clock edges cost 100 to 155 points each; with the default chgtol it stopped at ss_cold 5 ns after the pd release until the pd breakpoints were added. The wake-up bench now runs in about 3 minutes at every corner (7,800 points against 25,400), with its figures unchanged (tt: wake-up 6.909 us, power 13.354 uW; a quarter of the cap gave 6.910 us and 13.353 uW). Its wake-up time also interpolates the entry into its band, since the first sample after it moved with the step.
+- **The step guide needed chgtol = 1e-16.** Its three 1 fF capacitors carry charges far under the default chgtol, which would then no longer hold the step. Fix: 100 fF capacitors with the default chgtol give the same tolerance on the same truncation error (the detector alone read -395.898 uV against -395.887 uV, with 7,169 points against 7,173).
 - **The drawn core extracted every finger as a device.** Magic gives each finger its own device, so the core held 240 MOS instances (16 of them shorted dummies) against about 30 in its schematic. Drawing every group as a few wide fingers failed first: the kit's current per um depends on the finger's width (at L = 4 um and tt an NMOS finger carries 2.31 uA/um at 2 um and 2.98 uA/um at 10.6 um), so wide sinks and tails no longer mirrored the bias block's 2 um units, and chain_ac read -0.05 dB of gain with the output common mode at 0.049 V. Sinks of single 4.24 um fingers left the output common mode 76.5 mV off Vcm. Fix: only the pair, the cascodes, the CMFB pairs and diode and the steered sinks, whose currents are set elsewhere or by devices of the same shape, became wide fingers, and the mirrors keep 2 um fingers. The core now extracts to 175 MOS instances and the profile deck ran 21% faster (84.9 s against 107.7 s, side by side).
 - **The logic cost more than the analog.** Without the logic the profile deck took 4.5 ms an iteration against 10.2 ms with it, and 288 of its 382 instances were the nine flip-flops (32 transistors each). Fix: the sequencer's seven flip-flops (a binary count and three registered outputs) became four on a Gray-coded path, with decodes that take every bit through one gate only, so no output can glitch. The sequencer fell from 292 to 230 transistors. With the bias block's merge below, the profile deck ran 112.1 s against 136.3 s.
 - **Series-parallel unit groups in the bias block.** Each group's parallel strings were separate devices. Joining them into stacks of wider devices with the same 2 um fingers keeps the area, so the mismatch, and left chain_ac at tt unchanged to the last printed digit (29.757 dB). The bias block fell from 55 to 37 MOS instances. The rppd divider was left as 25 units: one long rppd carries the same mismatch as its units in series (0.061% against 0.062% over 150 instances), but its instances are cheap.
