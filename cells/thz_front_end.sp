@@ -19,6 +19,16 @@ XDARK vgb vgb dark vss vss thz_detector
 * loop benches can break the loop between them.
 XAMP vdda vss det dark outp outn outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
 
+* INPUT CLAMPS
+* While rst is high, det and dark are held at their DC level. The gates rise
+* to Vcm after en and would lift both nodes by over 0.3 V through Cin, and
+* the detectors, biased in weak inversion, pull them back with little more
+* than their own bias current. A slow detector under mismatch was still
+* settling when reset opened, and the output drifted for tens of us. Off,
+* each clamp sits at zero drain-source voltage and draws nothing.
+XMCD det rst dsrc vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; holds 1 uA of Cin's charging current within a few mV
+XMCK dark rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; matches XMCD, so their release charge cancels
+
 * WIRE ESTIMATES
 CWDET det vss 5f
 CWDARK dark vss 5f

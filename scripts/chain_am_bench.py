@@ -21,20 +21,7 @@ DECKS = {
     "transient": ROOT / "benches/chain_am.sp",
 }
 MAX_REFERENCE_DRIFT_PCT = 0.1
-PRIORITY = -10                  # niceness asked for; only root may lower it
-
-
-def ask_priority():
-    """Raise the AM run's scheduling priority where the system allows it.
-
-    The AM run is the sign-off's longest, and the sign-off starts every run at once, so
-    the shorter runs beside it share the other cores instead of slowing it. Without the
-    right to raise it, the run goes on at normal priority.
-    """
-    try:
-        os.nice(PRIORITY)
-    except PermissionError:
-        pass
+PRIORITY = -10                  # niceness of the transient; only root may lower it
 
 
 def reference_error_pct(rise, fall, reference):
@@ -54,15 +41,18 @@ def reference_error_pct(rise, fall, reference):
 
 
 def figures(folder):
-    ask_priority()
     header, netlist = spice_run.environment()
     parameters = spice_run.overrides(os.environ)
 
     logic = [spice_run.standard_cells(header)]
 
+    # The transient is the sign-off's longest run. CI starts every run at once
+    # on a large machine, so the transient asks for a raised priority and the
+    # shorter runs share the other cores around it.
     def run(name):
-        text = spice_run.compose(DECKS[name], header, netlist, "chain_am", parameters, logic if name == "transient" else ())
-        return spice_run.simulate(f"chain_am_{name}", text, folder)
+        transient = name == "transient"
+        text = spice_run.compose(DECKS[name], header, netlist, "chain_am", parameters, logic if transient else ())
+        return spice_run.simulate(f"chain_am_{name}", text, folder, niceness=PRIORITY if transient else 0)
 
     # The gain and reference decks take a few minutes between them, so they run
     # beside the transient rather than ahead of it.

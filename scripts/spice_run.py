@@ -74,11 +74,23 @@ def compose(deck, header, netlist, label, parameters=None, includes=()):
     return "\n".join([f"* {Path(deck).stem} for {label}", *first, *body])
 
 
-def simulate(name, text, folder):
-    """Run one deck in the folder; return its log, or raise on any ngspice error."""
+def simulate(name, text, folder, niceness=0):
+    """Run one deck in the folder; return its log, or raise on any ngspice error.
+
+    A negative niceness raises the run's scheduling priority where the system allows it,
+    and is ignored where it does not.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+
+    def priority():
+        try:
+            os.nice(niceness)
+        except PermissionError:
+            pass
+
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                          preexec_fn=priority if niceness else None)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):

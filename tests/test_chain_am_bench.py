@@ -107,5 +107,7 @@ def test_reference_runs_the_chain_settings():
     chain_option, chain_tran = integration("benches/chain_am.sp")
     reference_option, reference_tran = integration("benches/am_reference.sp", "if chain_settings = 1")
     assert set(chain_option) <= set(reference_option)
-    assert "chgtol=1e-16" in reference_option and ".option chgtol=1e-16" in (ROOT / "benches/chain_am.sp").read_text()
-    assert chain_tran == reference_tran == ("5n", "5n")
+    # Both keep ngspice's default charge tolerance, which the step guide is sized for.
+    assert not any(word.startswith("chgtol") for word in reference_option)
+    assert "chgtol" not in (ROOT / "benches/chain_am.sp").read_text()
+    assert chain_tran == reference_tran == ("5n", "50n")
