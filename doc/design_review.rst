@@ -194,3 +194,60 @@ The changes made while closing the corners (Vcm divider, dark detector, compleme
      - The model is not built yet; the item stands in ``signoff/pending``.
 
 Checked and found sound by this reviewer: the release step under 60 mismatch samples a corner (at most 0.55 mV), the noise budget with both detectors (100 to 113 nV/rtHz), the OTA's gain premise, power-down leakage of the inverter, the header and a clock held high into the unpowered domain, the discharge time of ``vddd_sw``, power near 13.5 uW, the or2 clock gate's release at either clock phase, pd glitches and either supply order, and bandwidth. The gmin setting changes nothing in the kit's PSP and rppd models, but it cannot catch a silent transient operating point, which only ``chain_ac`` shows by printing the gates' DC.
+
+Review of the signed-off pixel
+------------------------------
+
+The landing that signed off the whole specification was read at a design review (configurations, CI script, pending list, cells, layout plot, AM and wake-up waveforms), backed by held-out runs and a profile of the AM run. Every held-out run passed. The four findings below were taken into the work that made the sign-off fit its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - ``make chain-am``, the README's main job, stopped at once on a fresh clone: it built the logic but not the core's layout, which every pixel bench simulates extracted.
+     - The target builds the logic and the layout.
+     - ``make``, ``make test`` and ``make -n chain-am`` on a fresh clone (CLONE_RUN).
+   * - N2
+     - high
+     - A clean-clone ``.ci/run`` took 60 minutes and 290 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes.
+     - The cause of the timestep stall found and removed (breakpoints at every clock and pd edge, 50 ns cap, default chgtol); the core drawn with fewer, wider fingers (175 MOS instances in place of 240); the sequencer on four flip-flops; the bias block's unit groups simulated as stacks; the AM run's decks side by side and its transient at a raised priority with every run started at once; the model bench's decks side by side.
+     - ``.ci/run`` prints its wall and CPU time; the README's run-time table (CI_RUN).
+   * - N3
+     - medium
+     - No size was given anywhere, and the core alone was 243.9 by 243.6 um, 2.6 times the whole 150 um pixel of the reference 600 GHz array.
+     - ``make sizes`` prints each drawn block's size from its GDS, the amplifier configuration records the core's area, and the README and datasheet give it (235.2 by 241.4 um after the redraw). Drawing the readout within 150 by 150 um is the next work.
+     - ``make sizes`` in ``.ci/run``; goal ``thz_amplifier.area_um2``.
+   * - N4
+     - medium
+     - The tail-mirror fault stopped the model bench at its capacitor run, so no figure of the model moved under a circuit fault.
+     - The model bench runs through a starved OTA (gates held at Vcm at DC, transient operating points refused, no second pole below unity gain, negative leakage clamped with a note, the power-down deck at the configuration's gmin, the model's lead-in capped at 5 ms), and prints the model's own 16 kHz gain.
+     - Own row ``model_own_gain`` (29 to 31 dB, every corner) and fault ``tail_mirror_model`` (the model's own gain reads -18.3 to -20.1 dB under the patch).
+
+Review of the sign-off time changes
+-----------------------------------
+
+The changes above were read by a reviewer who had no part in them, with the specification, the plan and the diffs, backed by small runs of their own on a copy (the sequencer benches with and without the early-ready patch, wake-up runs at a quarter of the new cap at ss_cold and ff_hot). It reported one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - medium
+     - With four runs a core on a 2-core machine, the AM run (29th to 31st in signoff's order) starts late, and its nine processes at raised priority leave the other runs about 0.02 to 0.06 of a core each, so any run of over about 2 CPU-minutes caught beside them (detector_rf takes about 8) passes its time-out.
+     - Four runs a core only where that reaches 32 runs (8 cores or more), one run a core otherwise; only the AM transient takes the raised priority, not its gain and reference decks.
+     - ``.ci/run`` and ``scripts/chain_am_bench.py``; the CI run on 8 cores (CI_RUN). No 2-core run was made.
+
+Checked and found sound by this reviewer: the Gray state path (one bit a step, the state table cycle for cycle, read-once decodes, the masking of the asynchronous clear's glitches by the isolation gates, the parameter check, the early-ready patch), the breakpoints' coverage of every clock and pd edge, the step guide's tolerance at 100 fF with the default chgtol, the wake-up figures at a quarter of the cap (within 0.05% at ss_cold and ff_hot), the bias block's merged groups (equal area, the kit's absolute width and length terms under 1% of the variance), and the model bench's parallel runs, its 5 ms lead-in and its gmin.

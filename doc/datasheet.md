@@ -59,6 +59,8 @@ While `pd` is high every analog branch is off, the reset switches are open and `
 
 The sequencer steps along a Gray-coded path of four flip-flops, so exactly one flip-flop changes on each clock edge and the decoded `en`, `rst` and `ready` cannot glitch. The path is drawn for 8 bias and 6 settle cycles, and `BIAS_CYCLES` and `SETTLE_CYCLES` other than these are refused at elaboration. At 1 MHz `ready` rises 17 us after a release just after a rising clock edge, and the output has settled by then at every corner (see wake-up below). Raising `pd` returns the macro to power-down at once, from any state, and a `pd` pulse of 200 ns is enough to restart the sequence. `en`, `rst` and `ready` leave the always-on wake logic through isolation gates, so they are low in power-down.
 
+While `rst` is high, two small NMOS clamps hold `det` and the dark detector's output at their DC level, so the gates' rise to Vcm after `en` does not lift them through the input capacitors. Both nodes are then settled when the reset opens, under mismatch too.
+
 In operation the detector's rectified voltage appears on `det` against the dark detector's output, and the amplifier passes it with 30 dB of gain between a high-pass corner near 1 kHz, set by the pseudo-resistors, and a bandwidth of about 140 kHz. The pixel is meant to be read with the RF chopped at 16 kHz, where the gain, noise and NEP below are given.
 
 ## Results
@@ -182,6 +184,7 @@ The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.
 - The macro has no power-on reset. The wake logic's synchroniser is cleared only by `pd`, so `pd` must be high while the supplies ramp.
 - A strong signal moves the amplifier's input operating point. A 100 mV detector step chopped at 16 kHz for 1 ms asks for about 3 V of differential output, and the pseudo-resistors rectify its edges, so the OTA input common mode rises by up to 172 mV over Vcm. Once the chopping stops it takes 518 to 646 us (ff_hot worst) to come back within 50 mV of Vcm, and it approaches Vcm slowly after that. The headroom is designed for an input within 50 mV of Vcm, so readings taken within 0.65 ms of such an overload are not covered by the results above. We have not simulated whether a reset pulse shortens the recovery. Each figure agreed within 0.7 us and 0.3 mV with a run at a quarter of the time step (`doc/overload.md`).
 - The `ibias` source must have real compliance, because the pin opens in power-down.
+- The input clamps hold `det` at zero during reset, so a steady (unchopped) RF level present while the pixel wakes is not stored by the reset. At release the output steps by the gain times the rectified voltage (about 6.5 mV at 0.4 uW) and decays with the high-pass. At the corner with the 1.35 kHz high-pass this still moves the output by about 0.94 mV between 20 and 40 us at 0.4 uW, and by more above about 0.5 uW, which the 1 mV wake-up band does not cover. With the intended 16 kHz chopping the error at release is the same as without the clamps. This is a hand estimate from a review of the clamps; it was not simulated.
 - Noise figures come from `.noise` with the reset switches open. ngspice has no periodic noise analysis, so the clock, which keeps running while the pixel is awake, is absent from them. The AM run simulates the clocked pixel in transient, where the devices are silent.
 - The extraction holds capacitance only. No wire resistance or inductance of the core is simulated.
 - The real-number model's noise is white at its 16 kHz density, so it has no flicker noise and reads too little below a few kilohertz. Its responsivity is the tt figure at every corner, and it has no overload behaviour beyond clipping at the rails.
