@@ -251,3 +251,35 @@ The changes above were read by a reviewer who had no part in them, with the spec
      - ``.ci/run`` and ``scripts/chain_am_bench.py``; the CI run on 8 cores (CI_RUN). No 2-core run was made.
 
 Checked and found sound by this reviewer: the Gray state path (one bit a step, the state table cycle for cycle, read-once decodes, the masking of the asynchronous clear's glitches by the isolation gates, the parameter check, the early-ready patch), the breakpoints' coverage of every clock and pd edge, the step guide's tolerance at 100 fF with the default chgtol, the wake-up figures at a quarter of the cap (within 0.05% at ss_cold and ff_hot), the bias block's merged groups (equal area, the kit's absolute width and length terms under 1% of the variance), and the model bench's parallel runs, its 5 ms lead-in and its gmin.
+
+Review of the input clamps
+--------------------------
+
+The input clamps on ``det`` and ``dark`` (an architecture change of the front end, made when the wake-up under mismatch missed its row) were read by a reviewer who had no part in them, with the specification, the plan and the cells, by hand calculation only. It reported three low-severity findings and no failing row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - I1
+     - low
+     - A steady 606 GHz level above about 0.5 uW during wake-up: the clamp stores ``det`` at zero, so at release the output steps by 31.6 times the rectified voltage and moves by more than 1 mV between 20 and 40 us at the corner with the 1.35 kHz high-pass. The specification's wake-up runs without a carrier, and chopped operation is unchanged.
+     - Stated in the datasheet's limits of use. Releasing the clamps a few us before ``rst`` would remove it, at the cost of a sequencer output.
+     - Hand estimate only; not simulated.
+   * - I2
+     - low
+     - ``loop_dm`` and ``loop_cm`` copy the front end's detector wiring and lacked the clamps, so the reset-closed loop did not see ``det`` and ``dark`` held.
+     - Both benches carry the clamps.
+     - ``loop_dm`` (rows ``phase_margin_dm``, ``phase_margin_dm_reset``, ``phase_margin_dm_reset_mc``), ``loop_cm``.
+   * - I3
+     - low
+     - The change had no design-review row and no line in the datasheet.
+     - This table and the datasheet's operation section.
+     - This document.
+
+Checked and found sound by this reviewer: the off clamp's loading of ``det`` at 606 GHz, at the AM carrier and at 16 kHz (under 0.03 dB), its noise at ff_hot (about 0.65 nV/rtHz referred to ``det``), the order in which the reset switches and the clamps turn off at the ``rst`` edge and the clamps' release charge, the power-down paths, the on-resistance at ss_cold and the sequence of ``en`` and ``rst``.
