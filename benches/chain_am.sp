@@ -3,6 +3,11 @@ Whole pixel, one 16 kHz square-wave AM period on a 100 MHz carrier
 .include am_carrier.sp
 .include bench_sources.sp
 
+* The whole pixel starts in power-down, where most nodes hang on off devices.
+* Its operating point at ss_cold needs more DC iterations; with ngspice's
+* default gmin, as in the wake-up bench, gmin stepping failed there.
+.option itl1=1000
+
 * ready rises 17 us after the release, so the carrier starts 5 us after ready
 * and the baseline before it keeps more than a tenth of a half period.
 .param trel=2.002u tam=24u half=31.25u
