@@ -3,10 +3,11 @@ Pixel wake-up, ready and power-down again
 .include bench_sources.sp
 
 * The whole pixel starts in power-down, where most nodes hang on off devices.
-* Its operating point failed at ss_cold with the extracted core (gmin stepping,
-* source stepping and the transient fallback all stopped). ngspice's default
-* gmin and more DC iterations let gmin stepping finish.
-.option gmin=1e-12 itl1=1000
+* Its operating point at ss_cold needs more DC iterations. With the input
+* clamps, ngspice's default gmin let gmin stepping, source stepping and the
+* transient fallback all fail there, while the configuration's gmin
+* converged.
+.option itl1=1000
 
 * pd falls 2 ns after a rising clock edge. The clock gate holds clk_seq high
 * in power-down, so the synchroniser first samples one full period later,
