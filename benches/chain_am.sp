@@ -32,7 +32,7 @@ vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
 rpd pd_drive pd 1k
-xbreakpoints clock_breaks release_breaks sleep_breaks bench_breakpoints trel={trel} tsleep={tam+4*half}
+xbreakpoints clock_breaks release_breaks sleep_breaks release_train sleep_train bench_breakpoints trel={trel} tsleep={tam+4*half}
 venvelope envelope 0 pulse(0 1 {tam} 1n 1n {half} {2*half})
 xguide envelope bench_step_guide
 

@@ -36,7 +36,7 @@ rclk clk_drive clk 1k
 
 * Breakpoints at the clock's edges and after both pd edges, connected to
 * nothing, keep the first steps into each change short.
-xbreakpoints clock_breaks release_breaks sleep_breaks bench_breakpoints trel={trel} tsleep={tsleep}
+xbreakpoints clock_breaks release_breaks sleep_breaks release_train sleep_train bench_breakpoints trel={trel} tsleep={tsleep}
 
 vpd pd_drive 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0 {tsleep} 0 {tsleep+1n} {vddd})
 rpd pd_drive pd 1k
