@@ -87,6 +87,8 @@ Figures in this part come from `signoff sim signoff/pixel.toml BENCH --corner CO
 Figures in this part come from single `signoff sim signoff/pixel.toml BENCH --corner tt` runs and from a 3 us profile deck (the whole pixel awake with the AM carrier on, ngspice's `rusage all`), on this 8-core machine while other runs shared it. Times from runs that did not start together differ by up to 20% with the load, so each comparison below names runs made side by side where it could.
 
 - **The timestep stall behind the 5 ns cap.** With a 50 ns cap the wake-up bench stopped with "timestep too small" within picoseconds of a clock edge. Cause: after a long quiet step ngspice took its first steps into an edge at 0.1, 0.2 and 0.4 ns, and the flops' Newton iteration overshot (the kit's PSP has no voltage limiting), now and then to 1e6 V or more, where PSP returns NaN. ngspice cuts a failed step by 8 but retries from the failed iterate, so every retry started from NaN and the run ended at the smallest step. The node it named was only the first in its list. A logic-only deck (wake logic, power switch and sequencer, 50 ns cap) stopped at 4.5003 us the same way, and a wrapper around the kit's compiled models showed the non-finite outputs at the 0.4 ns attempt. The 5 ns cap had worked because the truncation error then cut the first step of each edge to 3 to 13 ps, and chgtol = 1e-16 because it did the same after a pd edge. KLU, noopiter, itl4, gmin, rshunt and trapezoidal integration all left the first step long and did not help. Fix: unconnected sources put breakpoints 2 and 0.5 ns before every clock edge and 0.25 and 0.5 ns into it, and at doubling spacings up to 256 ns after each pd edge, so every change starts near 25 ps. The cap is then 50 ns and chgtol its default. With the breakpoints at the clock edges alone and chgtol kept at 1e-16 the wake-up bench at tt took 555 s of CPU against 720 s, because its 132 clock edges cost 100 to 155 points each; with the default chgtol it stopped at ss_cold 5 ns after the pd release until the pd breakpoints were added. The wake-up bench now runs in about 3 minutes at every corner (7,800 points against 25,400), with its figures unchanged (tt: wake-up 6.909 us, power 13.354 uW; a quarter of the cap gave 6.910 us and 13.353 uW). Its wake-up time also interpolates the entry into its band, since the first sample after it moved with the step.
+- **The whole-pixel operating point at ss_cold after the input clamps.** The first clean-clone run after the changes (commit 844c5c2) lost the wake-up and AM runs at ss_cold: gmin stepping, source stepping and the transient operating point all failed with ngspice's default gmin (1e-12), which the wake-up deck had set for that corner. Fix: both decks keep the configuration's gmin (1e-15) with itl1 = 1000, with which gmin stepping finished at every corner and in all ten samples.
+- **Trapezoidal steps after the pd release.** With the operating point mended, the AM run at ss_cold stopped 7.6 ns after the release (the same NaN at the sequencer's power-up), while the wake-up bench, which integrates with gear, ran through with breakpoints doubling in spacing from the pd edge. Fix: breakpoints every 0.25 ns for the first 64 ns after each pd edge, then doubling to 256 ns; the AM deck then ran through its power-up at ss_cold, and the wake-up bench's figures were unchanged at all three corners.
 - **The step guide needed chgtol = 1e-16.** Its three 1 fF capacitors carry charges far under the default chgtol, which would then no longer hold the step. Fix: 100 fF capacitors with the default chgtol give the same tolerance on the same truncation error (the detector alone read -395.898 uV against -395.887 uV, with 7,169 points against 7,173).
 - **Wake-up under mismatch missed after the changes above.** With the new instance order the mismatch draws changed, and four of ten samples at tt woke up in 12.5 to 38.7 us (row wakeup_mc, 20 us). The same sample with the old 5 ns cap and chgtol = 1e-16 gave the same waveform, so the solver settings were not the cause. Cause: after en the gates rise to Vcm and lift det and dark by about 0.34 V through Cin; the detectors, in weak inversion, pull them back with little more than their bias current. Nominally both nodes settled by the reset release (dark at -0.013 mV), but in the failing sample dark was still at 9 mV just before release and 5 mV after it, which the 30 dB loop turned into a 240 mV output drifting with the high-pass. Fix: an NMOS clamp on det and one on dark hold them at their DC level while rst is high. Wake-up at tt is now 6.02 us, and 5.98 to 11.35 us over ten samples; the release step over ten samples a corner is at most 0.36 mV.
 - **The drawn core extracted every finger as a device.** Magic gives each finger its own device, so the core held 240 MOS instances (16 of them shorted dummies) against about 30 in its schematic. Drawing every group as a few wide fingers failed first: the kit's current per um depends on the finger's width (at L = 4 um and tt an NMOS finger carries 2.31 uA/um at 2 um and 2.98 uA/um at 10.6 um), so wide sinks and tails no longer mirrored the bias block's 2 um units, and chain_ac read -0.05 dB of gain with the output common mode at 0.049 V. Sinks of single 4.24 um fingers left the output common mode 76.5 mV off Vcm. Fix: only the pair, the cascodes, the CMFB pairs and diode and the steered sinks, whose currents are set elsewhere or by devices of the same shape, became wide fingers, and the mirrors keep 2 um fingers. The core now extracts to 175 MOS instances and the profile deck ran 21% faster (84.9 s against 107.7 s, side by side).
