@@ -213,12 +213,12 @@ The landing that signed off the whole specification was read at a design review 
      - high
      - ``make chain-am``, the README's main job, stopped at once on a fresh clone: it built the logic but not the core's layout, which every pixel bench simulates extracted.
      - The target builds the logic and the layout.
-     - ``make``, ``make test`` and ``make -n chain-am`` on a fresh clone (CLONE_RUN).
+     - ``make``, ``make test`` and ``make -n chain-am`` on a fresh clone of commit 844c5c2's predecessors (run on b9cbc14 and later); ``make all`` in the clean-clone CI run of b62eebd. ``make chain-am`` itself (about 25 minutes) was not run from a fresh clone.
    * - N2
      - high
      - A clean-clone ``.ci/run`` took 60 minutes and 290 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes.
      - The cause of the timestep stall found and removed (breakpoints at every clock and pd edge, 50 ns cap, default chgtol); the core drawn with fewer, wider fingers (175 MOS instances in place of 240); the sequencer on four flip-flops; the bias block's unit groups simulated as stacks; the AM run's decks side by side and its transient at a raised priority with every run started at once; the model bench's decks side by side.
-     - ``.ci/run`` prints its wall and CPU time; the README's run-time table (CI_RUN).
+     - ``.ci/run`` prints its wall and CPU time: 27 min 52 s and 179.2 CPU-minutes on 8 cores for the clean-clone run of b62eebd; the README's run-time table.
    * - N3
      - medium
      - No size was given anywhere, and the core alone was 243.9 by 243.6 um, 2.6 times the whole 150 um pixel of the reference 600 GHz array.
@@ -248,7 +248,7 @@ The changes above were read by a reviewer who had no part in them, with the spec
      - medium
      - With four runs a core on a 2-core machine, the AM run (29th to 31st in signoff's order) starts late, and its nine processes at raised priority leave the other runs about 0.02 to 0.06 of a core each, so any run of over about 2 CPU-minutes caught beside them (detector_rf takes about 8) passes its time-out.
      - Four runs a core only where that reaches 32 runs (8 cores or more), one run a core otherwise; only the AM transient takes the raised priority, not its gain and reference decks.
-     - ``.ci/run`` and ``scripts/chain_am_bench.py``; the CI run on 8 cores (CI_RUN). No 2-core run was made.
+     - ``.ci/run`` and ``scripts/chain_am_bench.py``; the clean-clone run of b62eebd on 8 cores. No 2-core run was made.
 
 Checked and found sound by this reviewer: the Gray state path (one bit a step, the state table cycle for cycle, read-once decodes, the masking of the asynchronous clear's glitches by the isolation gates, the parameter check, the early-ready patch), the breakpoints' coverage of every clock and pd edge, the step guide's tolerance at 100 fF with the default chgtol, the wake-up figures at a quarter of the cap (within 0.05% at ss_cold and ff_hot), the bias block's merged groups (equal area, the kit's absolute width and length terms under 1% of the variance), and the model bench's parallel runs, its 5 ms lead-in and its gmin.
 

@@ -2,7 +2,7 @@
 
 `thz_pixel` is the analog front end of one pixel of a 606 GHz camera on IHP SG13G2. The antenna's RF is rectified by a differential NMOS pair with zero drain bias (resistive self-mixing), and the rectified voltage is amplified by 30 dB in a capacitive-feedback amplifier around a PMOS-input folded-cascode OTA. The output is differential. A dark copy of the detector drives the amplifier's other input, so both inputs see the same source impedance. A bias block mirrors one bench current into every branch and sets the detector's gate bias from a replica. A sequencer in kit standard cells brings the pixel out of power-down and flags when the output is valid.
 
-The amplifier core (OTA, common-mode feedback, input and feedback capacitors, pseudo-resistors and reset switches) is drawn and extracted. The detector, the bias block, the power switch and the logic are schematics.
+The amplifier core (OTA, common-mode feedback, input and feedback capacitors, pseudo-resistors and reset switches) is drawn and extracted; from its GDS (`make sizes`) it measures 235.2 by 241.4 um (56,777 um2). The detector, the bias block, the power switch and the logic are schematics.
 
 ## Block diagram
 
@@ -67,45 +67,46 @@ In operation the detector's rectified voltage appears on `det` against the dark 
 
 Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. "Model" means the real-number model in Icarus, and "RTL" and "flow" mean the logic's own benches and its run through the stock OpenROAD flow. The runs are:
 
-- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit 68564a2 (`signoff run signoff/amplifier.toml`, then `signoff run signoff/pixel.toml`), which ended SIGNOFF PASS on both. A second run on commit 3c5f885, after two small changes to the model and sequencer benches, printed the same figures.
-- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on the sources of commit 92f9b31, whose sweeps are drawn below. No circuit or bench that they simulate has changed since.
+- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit b62eebd (`signoff run` on `signoff/amplifier.toml` and `signoff/pixel.toml`, side by side), which ended SIGNOFF PASS on both.
+- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on the sources of commit 92f9b31, whose sweeps are drawn below. They predate the redrawn core, the merged bias groups and the input clamps and were not rerun.
 - **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`) on the same sources, recorded in `doc/overload.md`.
 
 | Parameter | Limit | Worst | Range | Corners | Source | Run |
 |---|---|---|---|---|---|---|
 | Responsivity, 606 GHz, 0.4 uW available, open circuit | at least 160 V/W | 513.7 V/W | | tt | schematic | CI |
 | Square law in strong inversion, deviation | at most 30% | 25.67% | | tt | schematic | CI |
-| NEP at 16 kHz (stretch) | at most 500 pW/rtHz | 208.6 pW/rtHz | | tt | extracted | CI |
-| Gain at 16 kHz | 29 to 31 dB | 29.60 dB | 29.60 to 29.87 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Gain at 16 kHz, mismatch | 29 to 31 dB | 29.58 dB | 29.58 to 29.90 dB | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Gain at 16 kHz, amplifier configuration | 29 to 31 dB | 29.60 dB | 29.60 to 29.87 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Bandwidth (-3 dB), 1 pF per output | at least 50 kHz | 140.9 kHz | 140.9 to 154.9 kHz | tt, ss_cold, ff_hot | extracted | CI |
-| High-pass corner (-3 dB) | no row | 1066 Hz | 783 to 1066 Hz | tt, ss_cold, ff_hot | extracted | Plots |
-| Input noise at 16 kHz, detector included | at most 150 nV/rtHz | 121.8 nV/rtHz | 100.2 to 121.8 nV/rtHz | tt, ss_cold, ff_hot | extracted | CI |
-| Phase margin, differential | at least 60 deg | 101.0 deg | 101.0 to 106.6 deg | tt, ss_cold, ff_hot | extracted | CI |
-| Phase margin, reset closed | at least 60 deg | 72.6 deg | 72.6 deg over mc, 75.3 deg nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Phase margin, common mode | at least 45 deg | 60.7 deg | 60.7 to 64.3 deg | tt, ss_cold, ff_hot | extracted | CI |
-| Power, vdda and vddd, bench current excluded | at most 18 uW | 13.44 uW | | tt | extracted | CI |
-| Power-down current after a wake cycle | at most 100 nA | 56.5 nA | vdda 15.4, vddd 40.0, ibias 1.0 nA | ff_hot | extracted | CI |
-| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 7.66 us | 5.57 to 7.66 us | tt, ss_cold, ff_hot | extracted | CI |
-| Wake-up, mismatch | at most 20 us | 9.61 us | 6.38 to 9.61 us | tt, 10 mc | extracted | CI |
-| AM output against detector times gain | at most 1 dB | 0.437 dB | 0.399 to 0.437 dB | tt, ss_cold, ff_hot | extracted | CI |
-| AM output step | at least 5 mV | 7.53 mV | 7.53 to 16.91 mV | tt, ss_cold, ff_hot | extracted | CI |
-| AM run against its converged reference | at most 2% | 1.03% | 0.86 to 1.03% | tt, ss_cold, ff_hot | schematic | CI |
-| OTA input DC against Vcm | at most 50 mV | 2.03 mV | 0.67 to 2.03 mV | tt, ss_cold, ff_hot | extracted | CI |
-| Output common mode against Vcm | at most 50 mV | 32.9 mV | 24.3 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Differential step at reset release | at most 2 mV | 1.26 mV | 0.014 to 1.26 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Reset switch on-resistance | at most 5 kOhm | 3.10 kOhm | 0.31 to 3.10 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.57 dB | 29.57 to 29.83 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 29.81 dB | 29.81 to 29.86 dB | ss_cold, 10 mc | extracted | CI |
-| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.027 dB | 0.024 to 0.027 dB | tt, ss_cold, ff_hot | model, extracted | CI |
+| NEP at 16 kHz (stretch) | at most 500 pW/rtHz | 207.2 pW/rtHz | | tt | extracted | CI |
+| Gain at 16 kHz | 29 to 31 dB | 29.69 dB | 29.69 to 29.95 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz, mismatch | 29 to 31 dB | 29.67 dB | 29.67 to 29.97 dB | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz, amplifier configuration | 29 to 31 dB | 29.69 dB | | tt, ss_cold, ff_hot | extracted | CI |
+| Bandwidth (-3 dB), 1 pF per output | at least 50 kHz | 141.0 kHz | 141.0 to 154.6 kHz | tt, ss_cold, ff_hot | extracted | CI |
+| High-pass corner (-3 dB), earlier core | no row | 1066 Hz | 783 to 1066 Hz | tt, ss_cold, ff_hot | extracted | Plots |
+| Input noise at 16 kHz, detector included | at most 150 nV/rtHz | 121.3 nV/rtHz | 99.4 to 121.3 nV/rtHz | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, differential | at least 60 deg | 100.8 deg | 100.8 to 106.7 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, reset closed | at least 60 deg | 80.2 deg | 80.2 deg over mc, 80.4 to 80.8 deg nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Phase margin, common mode | at least 45 deg | 61.4 deg | 61.4 to 64.6 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Power, vdda and vddd, bench current excluded | at most 18 uW | 13.35 uW | | tt | extracted | CI |
+| Power-down current after a wake cycle | at most 100 nA | 56.1 nA | vdda 15.7, vddd 39.4, ibias 1.0 nA | ff_hot | extracted | CI |
+| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 6.71 us | 5.27 to 6.71 us | tt, ss_cold, ff_hot | extracted | CI |
+| Wake-up, mismatch | at most 20 us | 11.35 us | 5.98 to 11.35 us | tt, 10 mc | extracted | CI |
+| AM output against detector times gain | at most 1 dB | 0.474 dB | 0.451 to 0.474 dB | tt, ss_cold, ff_hot | extracted | CI |
+| AM output step | at least 5 mV | 7.58 mV | 7.58 to 16.97 mV | tt, ss_cold, ff_hot | extracted | CI |
+| AM run against its converged reference | at most 2% | 1.05% | 0.93 to 1.05% | tt, ss_cold, ff_hot | schematic | CI |
+| OTA input DC against Vcm | at most 50 mV | 4.51 mV | 1.27 to 4.51 mV | tt, ss_cold, ff_hot | extracted | CI |
+| Output common mode against Vcm | at most 50 mV | 36.2 mV | 27.0 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Differential step at reset release | at most 2 mV | 0.36 mV | 0.001 to 0.36 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Reset switch on-resistance | at most 5 kOhm | 2.74 kOhm | 0.31 to 2.74 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.66 dB | 29.66 to 29.91 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 29.89 dB | 29.89 to 29.93 dB | ss_cold, 10 mc | extracted | CI |
+| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.026 dB | 0.019 to 0.026 dB | tt, ss_cold, ff_hot | model, extracted | CI |
+| Model's own 16 kHz gain | 29 to 31 dB | 29.67 dB | 29.67 to 29.92 dB | tt, ss_cold, ff_hot | model | CI |
 | Sequencer bench, failed checks | 0 | 0 | 80 checks made (at least 20) | no analog corner | RTL with the model | CI |
 | Reset test, unknown outputs after reset | 0 | 0 | RTL and gate netlists | no analog corner | RTL, gates | CI |
 | Setup slack, 5% derate | at least 0 ns | 299.3 ns | 299.3 to 299.7 ns | slow and fast Liberty | flow | CI |
-| Hold slack, 5% derate | at least 0 ns | 0.109 ns | 0.109 to 0.332 ns | slow and fast Liberty | flow | CI |
+| Hold slack, 5% derate | at least 0 ns | 0.118 ns | 0.118 to 0.349 ns | slow and fast Liberty | flow | CI |
 | Routing violations | 0 | 0 | | | flow | CI |
-| Overload recovery, input common mode back within 50 mV of Vcm | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
-| Overload excursion of the input common mode from Vcm | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
+| Overload recovery, input common mode back within 50 mV of Vcm (earlier core) | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
+| Overload excursion of the input common mode from Vcm (earlier core) | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
 
 The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The gain with the OTA input 50 mV over Vcm comes from equal currents into both gates (104 to 125 pA), which stand in for a larger gate current. The flow's setup slack is set by the bound on `pd`, half a clock period less the output delay.
 
@@ -134,27 +135,27 @@ The synchroniser clears on the edge of `pd` in the RTL, so a testbench must rais
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA gain at low frequency | 63.0 dB | 63.2 dB | 62.4 dB |
-| OTA gain-bandwidth | 7.78 MHz | 8.28 MHz | 6.89 MHz |
-| OTA second pole | 11.0 MHz | 11.6 MHz | 10.0 MHz |
-| Cin, Cf, gate to ground (per side) | 2422, 76.4, 824 fF | 2642, 82.4, 816 fF | 2202, 70.5, 832 fF |
-| Pseudo-resistor, gate leakage | 2.38, 1.88 GOhm | 1.81, 4.22 GOhm | 2.90, 0.84 GOhm |
-| Power-down current | 1.83 nA | 0.13 nA | 55.5 nA |
+| OTA gain at low frequency | 63.2 dB | 63.4 dB | 62.6 dB |
+| OTA gain-bandwidth | 7.76 MHz | 8.26 MHz | 6.88 MHz |
+| OTA second pole | 11.4 MHz | 11.9 MHz | 10.3 MHz |
+| Cin, Cf, gate to ground (per side) | 2420, 75.7, 778 fF | 2640, 81.7, 769 fF | 2200, 69.8, 786 fF |
+| Pseudo-resistor, gate leakage | 2.64, 1.86 GOhm | 2.06, 3.03 GOhm | 3.16, 0.85 GOhm |
+| Power-down current | 1.76 nA | 0.12 nA | 54.9 nA |
 
-The model's power-down current comes from the pixel started in power-down, not from a run through wake-up and a second power-down. At ff_hot it is 1 nA under the wake-up bench's 56.5 nA, which is taken after a real power-down and is the figure the specification's row holds.
+The model's power-down current comes from the pixel started in power-down, not from a run through wake-up and a second power-down. At ff_hot it is 1.2 nA under the wake-up bench's 56.1 nA, which is taken after a real power-down and is the figure the specification's row holds.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model gain at 16 kHz | 29.732 dB | 29.848 dB | 29.575 dB |
-| Transistor gain at 16 kHz | 29.758 dB | 29.874 dB | 29.599 dB |
-| Difference (row model_gain, at most 0.5 dB) | 0.026 dB | 0.027 dB | 0.024 dB |
-| Model bandwidth | 152.1 kHz | 156.3 kHz | 141.9 kHz |
-| Model high-pass corner | 845 Hz | 1027 Hz | 752 Hz |
-| Model input noise at 16 kHz | 109.7 nV/rtHz | 98.0 nV/rtHz | 120.4 nV/rtHz |
+| Model gain at 16 kHz (row model_own_gain, 29 to 31 dB) | 29.813 dB | 29.922 dB | 29.666 dB |
+| Transistor gain at 16 kHz | 29.836 dB | 29.947 dB | 29.685 dB |
+| Difference (row model_gain, at most 0.5 dB) | 0.023 dB | 0.026 dB | 0.019 dB |
+| Model bandwidth | 151.9 kHz | 156.1 kHz | 141.9 kHz |
+| Model high-pass corner | 770 Hz | 913 Hz | 696 Hz |
+| Model input noise at 16 kHz | 105.1 nV/rtHz | 97.7 nV/rtHz | 121.0 nV/rtHz |
 
 ![Model against transistors](model_vs_transistors.png)
 
-The plot is drawn by `python3 scripts/plot_model.py` from CI's three model folders. The tables above come from the same run.
+The plot is drawn by `python3 scripts/plot_model.py` from the three model folders of the clean-clone run of b62eebd, as are the tables above.
 
 The long AM records run on the model only (`make am-long`, `doc/am_long.md`). With the typical parameters, the power keyed on and off at 16 kHz for 200 periods and a 1 kHz band-pass about 16 kHz, the SNR is -23.1 dB at 1 nW of available power, -3.1 dB at 10 nW and 16.9 dB at 100 nW. It rises 20 dB a decade, because the rectified voltage is proportional to the power.
 
@@ -193,7 +194,7 @@ The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.
 
 These items stand in `signoff/pending`.
 
-- The 16 kHz gain is 29.60 dB at ff_hot (29.60 to 29.87 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.10 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
-- The OTA reaches 62.4 to 63.2 dB of open-loop gain (the model bench), not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
+- The 16 kHz gain is 29.69 dB at ff_hot (29.69 to 29.95 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.015 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
+- The OTA reaches 62.6 to 63.4 dB of open-loop gain (the model bench), not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
 - The model's responsivity comes from the detector's 606 GHz run at tt. That run (about 8 minutes) is not repeated at ss_cold and ff_hot, where the specification sets no responsivity.
-- The model's power-down constant is taken from the pixel started in power-down rather than after a wake cycle (55.5 nA at ff_hot against 56.5 nA after a real power-down).
+- The model's power-down constant is taken from the pixel started in power-down rather than after a wake cycle (54.9 nA at ff_hot against 56.1 nA after a real power-down).
