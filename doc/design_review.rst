@@ -227,7 +227,7 @@ The landing that signed off the whole specification was read at a design review 
    * - N4
      - medium
      - The tail-mirror fault stopped the model bench at its capacitor run, so no figure of the model moved under a circuit fault.
-     - The model bench runs through a starved OTA (gates held at Vcm at DC, transient operating points refused, no second pole below unity gain, negative leakage clamped with a note, the power-down deck at the configuration's gmin, the model's lead-in capped at 5 ms), and prints the model's own 16 kHz gain.
+     - The model bench runs through a starved OTA (gates held at Vcm at DC, transient operating points refused, no second pole below unity gain, negative leakage clamped with a note, the power-down deck at the configuration's gmin, the model's run-in capped at 5 ms), and prints the model's own 16 kHz gain.
      - Own row ``model_own_gain`` (29 to 31 dB, every corner) and fault ``tail_mirror_model`` (the model's own gain reads -18.3 to -20.1 dB under the patch).
 
 Review of the sign-off time changes
@@ -250,7 +250,7 @@ The changes above were read by a reviewer who had no part in them, with the spec
      - Four runs a core only where that reaches 32 runs (8 cores or more), one run a core otherwise; only the AM transient takes the raised priority, not its gain and reference decks.
      - ``.ci/run`` and ``scripts/chain_am_bench.py``; the clean-clone run of b62eebd on 8 cores. No 2-core run was made.
 
-Checked and found sound by this reviewer: the Gray state path (one bit a step, the state table cycle for cycle, read-once decodes, the masking of the asynchronous clear's glitches by the isolation gates, the parameter check, the early-ready patch), the breakpoints' coverage of every clock and pd edge, the step guide's tolerance at 100 fF with the default chgtol, the wake-up figures at a quarter of the cap (within 0.05% at ss_cold and ff_hot), the bias block's merged groups (equal area, the kit's absolute width and length terms under 1% of the variance), and the model bench's parallel runs, its 5 ms lead-in and its gmin.
+Checked and found sound by this reviewer: the Gray state path (one bit a step, the state table cycle for cycle, read-once decodes, the masking of the asynchronous clear's glitches by the isolation gates, the parameter check, the early-ready patch), the breakpoints' coverage of every clock and pd edge, the step guide's tolerance at 100 fF with the default chgtol, the wake-up figures at a quarter of the cap (within 0.05% at ss_cold and ff_hot), the bias block's merged groups (equal area, the kit's absolute width and length terms under 1% of the variance), and the model bench's parallel runs, its 5 ms run-in and its gmin.
 
 Review of the input clamps
 --------------------------

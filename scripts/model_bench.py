@@ -39,7 +39,7 @@ SETTLE_STEPS_NS = (20.0, 5.0)
 EN_AT, RELEASE_AT, STEP_AT = 1e-6, 9e-6, 15e-6   # benches/model_settle.sp
 RELEASE_NS = 5502.0
 STEP_WINDOW = 8e-6
-MAX_MODEL_SETTLE_S = 5e-3     # longest lead-in before a model record; the sine fit takes out the rest as drift
+MAX_MODEL_SETTLE_S = 5e-3     # longest run-in before a model record; the sine fit takes out the rest as drift
 
 
 # MODEL'S EQUATIONS
@@ -425,13 +425,13 @@ def figures(folder):
 
     # MODEL RUNS
     # A high-pass far below the band (a starved OTA pulls the gates off Vcm and
-    # the pseudo-resistors up to tens of gigaohms) would need a lead-in of
-    # hundreds of milliseconds. The lead-in stops at MAX_MODEL_SETTLE_S, and
+    # the pseudo-resistors up to tens of gigaohms) would need a run-in of
+    # hundreds of milliseconds. The run-in stops at MAX_MODEL_SETTLE_S, and
     # what remains of the transient moves slowly over a record, where the sine
     # fit takes it out as offset and drift.
     settle = max(0.2e-3, 10 * parameters["PSEUDO_R_OHM"] * parameters["CF_F"])
     if settle > MAX_MODEL_SETTLE_S:
-        notes.append(f"the model's lead-in is {1e3 * MAX_MODEL_SETTLE_S:g} ms, short of ten high-pass time constants"
+        notes.append(f"the model's run-in is {1e3 * MAX_MODEL_SETTLE_S:g} ms, short of ten high-pass time constants"
                      f" ({1e3 * settle:.3g} ms)")
         settle = MAX_MODEL_SETTLE_S
     tone_record = TONE_PERIODS / TONE_HZ

@@ -103,4 +103,4 @@ Figures in this part come from single `signoff sim signoff/pixel.toml BENCH --co
 
 - **The model bench stopped under the tail-mirror fault.** Its capacitor deck's operating point failed with the OTA's tail starved and fell back to a transient one, which nothing checked, so the gates were left unsettled (73 mV, outputs at 36 mV) and the deck read Cf as 149 fF and the gate leakage as -6.26 GOhm. Fix: 1e15 H inductors from each gate to a copy of Vcm fix the gates' DC in the capacitor and OTA decks and vanish from 10 Hz up; a transient operating point in those decks now fails the bench; the OTA fit places no second pole when the gain never exceeds unity; and a negative leakage split is clamped to none with a note. Holding the outputs at Vcm by a controlled source failed the operating point even with itl1 = 1000, a nodeset or rshunt = 1e15, and gmin = 1e-12 converged but read the pseudo-resistor as 1.41 GOhm against 2.38 GOhm. Under the fault Cf still reads 128 to 141 fF, because the folding nodes follow the collapsed outputs, which is the real capacitance at that operating point.
 - **The power-down deck failed under the fault at ss_cold.** With ngspice's default gmin (1e-12, as in the wake-up bench) gmin stepping, source stepping and the transient operating point all failed. itl1 = 5000, more gmin and source steps and a nodeset on the ibias nodes did not help, and rshunt = 1e12 converged but added about 0.12 nA of shunt current. Fix: the deck keeps the configuration's gmin (1e-15) with itl1 = 1000, which converged under the fault and at every corner of the working pixel (54.87 nA at ff_hot).
-- **The model's lead-in grew to 121 ms under the fault.** The lead-in was ten high-pass time constants, and the pseudo-resistors reached 80 GOhm with the gates pulled off Vcm, so the ss_cold run took 11.5 minutes. Fix: the lead-in stops at 5 ms (2.3 ms is the longest the working pixel needs) and the sine fit takes the slow remainder out as offset and drift; the capped run read the same gain (-18.359 dB) as the full one.
+- **The model's run-in grew to 121 ms under the fault.** The run-in was ten high-pass time constants, and the pseudo-resistors reached 80 GOhm with the gates pulled off Vcm, so the ss_cold run took 11.5 minutes. Fix: the run-in stops at 5 ms (2.3 ms is the longest the working pixel needs) and the sine fit takes the slow remainder out as offset and drift; the capped run read the same gain (-18.359 dB) as the full one.
