@@ -213,7 +213,7 @@ The landing that signed off the whole specification was read at a design review 
      - high
      - ``make chain-am``, the README's main job, stopped at once on a fresh clone: it built the logic but not the core's layout, which every pixel bench simulates extracted.
      - The target builds the logic and the layout.
-     - ``make``, ``make test`` and ``make -n chain-am`` on a fresh clone of commit 844c5c2's predecessors (run on b9cbc14 and later); ``make all`` in the clean-clone CI run of b62eebd. ``make chain-am`` itself (about 25 minutes) was not run from a fresh clone.
+     - ``make`` and ``make test`` on a fresh clone of b9cbc14, ``make -n chain-am`` on a fresh clone (it now lists the layout step), and ``make all`` and ``make test`` in the clean-clone CI run of b62eebd. ``make chain-am`` itself (about 25 minutes) was not run from a fresh clone.
    * - N2
      - high
      - A clean-clone ``.ci/run`` took 60 minutes and 290 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes.
