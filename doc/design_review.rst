@@ -213,7 +213,7 @@ The landing that signed off the whole specification was read at a design review 
      - high
      - ``make chain-am``, the README's main job, stopped at once on a fresh clone: it built the logic but not the core's layout, which every pixel bench simulates extracted.
      - The target builds the logic and the layout.
-     - ``make`` and ``make test`` on a fresh clone of b9cbc14, ``make -n chain-am`` on a fresh clone (it now lists the layout step), and ``make all`` and ``make test`` in the clean-clone CI run of b62eebd. ``make chain-am`` itself (about 25 minutes) was not run from a fresh clone.
+     - ``make`` and ``make test`` on a fresh clone of b9cbc14, ``make all`` and ``make test`` in the clean-clone CI runs of b62eebd and e7b2faa, and ``make chain-am`` on a fresh clone of e7b2faa, which built the logic and the layout and met its rows (0.462 dB, 11.65 mV).
    * - N2
      - high
      - A clean-clone ``.ci/run`` took 60 minutes and 290 CPU-minutes on 8 cores, so a 2-core machine could not land within CI's 120 minutes.

@@ -71,7 +71,7 @@ The gain sits 0.015 dB under its 30 +/- 0.3 dB aim at ff_hot, and the OTA's open
 
 ## Sign-off time
 
-The same clean-clone run took 27 min 52 s of wall time and 179.2 CPU-minutes (the shell's `times` over the whole `.ci/run`, which prints both at its end), against 60 minutes and 290 CPU-minutes for commit 3ca5d65. By its CPU time a 2-core machine would need about 90 minutes, within CI's 120; no run was made on 2 cores. CI starts every run of the pixel's sign-off at once on 8 cores or more and the AM transients take a raised priority, so the AM run's three corners set the wall time and the other runs share the remaining cores; the wall times below are therefore longer than each run needs alone.
+The same clean-clone run took 27 min 52 s of wall time and 179.2 CPU-minutes (the shell's `times` over the whole `.ci/run`, which prints both at its end), against 60 minutes and 290 CPU-minutes for commit 3ca5d65. By its CPU time a 2-core machine would need about 90 minutes, within CI's 120; no run was made on 2 cores. A later clean-clone run of e7b2faa, whose changes after b62eebd are documents, the pending list and the model's default parameters, also ended SIGNOFF PASS on both configurations, in 30 min 29 s and 184.0 CPU-minutes while a `make chain-am` from another fresh clone ran beside it on the same machine. CI starts every run of the pixel's sign-off at once on 8 cores or more and the AM transients take a raised priority, so the AM run's three corners set the wall time and the other runs share the remaining cores; the wall times below are therefore longer than each run needs alone.
 
 | Bench | Each run, wall in the shared run | CPU of one run alone |
 |---|---|---|
