@@ -21,7 +21,7 @@ xdark vgb vgb dark 0 0 thz_detector
 cwdet det 0 5f
 cwdark dark 0 5f
 xmcd det rst dsrc 0 sg13_lv_nmos w=0.5u l=0.13u ng=1     ; the front end's input clamps, on with rst
-xmck dark rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmck dark rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1     ; matches xmcd
 
 * AMPLIFIER
 xamp vdda 0 det dark drivep driven outp outn rst vcm vbp vbpc vbnc vbn vpr thz_amplifier
