@@ -95,7 +95,7 @@ The first-cut netlists, benches and waveforms were read at a design review, back
    * - D3
      - high
      - The reference detector's ``det`` was open, while the pixel's carries the amplifier, so the two kept unlike shares of the carrier's second harmonic.
-     - The reference carries its next stage, the 36-unit Cin (2.39 pF cap_cmim) and the wire, from ``det`` to vss. The pixel's ``det`` sees Cin in series with the OTA input, which still keeps about 11% less of the harmonic; see the pending list.
+     - The reference carries its next stage, the 36-unit Cin (2.39 pF cap_cmim) and the wire, from ``det`` to vss. The pixel's ``det`` sees Cin in series with the OTA input, which still keeps about 11% less of the harmonic. The datasheet's note on the AM rows gives the EMF and the reference at which the row holds.
      - ``chain_am`` at every corner, rows ``function_tt`` and ``function``.
    * - D4
      - medium
@@ -268,9 +268,9 @@ The input clamps on ``det`` and ``dark`` (an architecture change of the front en
      - Covered by
    * - I1
      - low
-     - A steady 606 GHz level above about 0.5 uW during wake-up: the clamp stores ``det`` at zero, so at release the output steps by 31.6 times the rectified voltage and moves by more than 1 mV between 20 and 40 us at the corner with the 1.35 kHz high-pass. The specification's wake-up runs without a carrier, and chopped operation is unchanged.
+     - A steady 606 GHz level during wake-up: the clamp stores ``det`` at zero, so at release the output steps by 31.6 times the rectified voltage and decays with the high-pass. At 0.4 uW it still leaves the 1 mV band after 20 us at ff, 1.32 V and 0 C. The specification's wake-up runs without a carrier, and chopped operation is unchanged.
      - Stated in the datasheet's limits of use. Releasing the clamps a few us before ``rst`` would remove it, at the cost of a sequencer output.
-     - Hand estimate only; not simulated.
+     - No row. A whole-pixel run with the rectified voltage of 0.4 uW held through the wake-up, outside CI (W1).
    * - I2
      - low
      - ``loop_dm`` and ``loop_cm`` copy the front end's detector wiring and lacked the clamps, so the reset-closed loop did not see ``det`` and ``dark`` held.
@@ -306,8 +306,8 @@ The landing that brought the sign-off within its time was read at a design revie
    * - R2
      - medium
      - The records made apart from CI (gain and noise plots, overload, crossed corners, the AM run's convergence, the long AM records) predated the redrawn core, the new step settings and the input clamps.
-     - Rerun on the placed readout; each record names the commit it ran on.
-     - ``make plots``, ``make overload``, ``make crossed``, ``make am-reference`` and ``make am-long``, whose records name their commit (README, Results).
+     - The plots, the overload record and the long AM records were rerun on the placed readout, and each record names the commit it ran on. The crossed corners and the AM reference were not rerun.
+     - ``make plots``, ``make overload`` and ``make am-long`` (README, Results); the two records not rerun stand in ``signoff/pending``.
    * - R3
      - low
      - ``make chain-am`` ran 31 minutes from a fresh clone and printed nothing until it ended.
@@ -351,7 +351,7 @@ The plan's floorplan in the array was read against the specification, the refere
    * - Q5
      - low
      - A pixel holds near 6,000 um2 of MIM against the kit's recommended 174,800 um2 a chip (MIM.gR).
-     - ``make sizes`` prints each block's MIM area; the README gives the readout's 6,002 um2 and the largest array the recommendation allows (29 pixels).
+     - ``make sizes`` prints each block's MIM area; the README gives the readout's 6,001 um2 and the largest array the recommendation allows (29 pixels).
      - ``make sizes`` in ``.ci/run``.
 
 Review of the placed readout
@@ -395,3 +395,23 @@ The readout's landing (the compact core, the drawn bias block and power switch, 
      - ``make -n -W layout/primitives.tcl all``.
 
 Checked and found sound by this reviewer: the rhigh divider over the corners (39.65 to 41.25% of vdda, about 40.2 to 40.5% at crossed resistor corners by hand), its mismatch (about 3 mV of Vcm sigma) and its 1.48 uA; the joined fingers' nominal figures, and their mismatch, whose threshold and mobility draws scale with 1/sqrt(m l w) while the width and length draws are one a joined instance, which adds 3 to 7% to those sigmas (the side that errs towards a wider spread); the channel's coupling (en to vpr 14.4 fF, en to vgb 5.5 fF), with en static once awake; the boxes, the feed's place and the logic pins' heights; the switch's discharge and leakage; the ten wake-up samples with the new trains; the phase margins; and the sign-off's CPU time against 220 CPU-minutes.
+
+Review of the documents
+-----------------------
+
+The README and the datasheet were read against runs of the whole pixel and of the detector alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - low
+     - The documents omitted the AM row's EMF and reference and the square law's bias point, called a steady 0.4 uW at wake-up covered, and gave the core as the only drawn block.
+     - Stated as built.
+     - Datasheet and README.

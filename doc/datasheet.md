@@ -2,7 +2,17 @@
 
 `thz_pixel` is the analog front end of one pixel of a 606 GHz camera on IHP SG13G2. The antenna's RF is rectified by a differential NMOS pair with zero drain bias (resistive self-mixing), and the rectified voltage is amplified by 30 dB in a capacitive-feedback amplifier around a PMOS-input folded-cascode OTA. The output is differential. A dark copy of the detector drives the amplifier's other input, so both inputs see the same source impedance. A bias block mirrors one bench current into every branch and sets the detector's gate bias from a replica. A sequencer in kit standard cells brings the pixel out of power-down and flags when the output is valid.
 
-The amplifier core (OTA, common-mode feedback, input and feedback capacitors, pseudo-resistors and reset switches) is drawn and extracted; from its GDS (`make sizes`) it measures 235.2 by 241.4 um (56,777 um2). The detector, the bias block, the power switch and the logic are schematics.
+The readout (the amplifier core with its OTA, common-mode feedback, input and feedback capacitors, pseudo-resistors and reset switches, the bias block and the power switch) is drawn to a 150 um pixel pitch beside a box kept free for the antenna, and is extracted. The detectors and the logic are a schematic and kit-cell gate netlists, in boxes of their own.
+
+| Block | Size from its GDS | MIM |
+|---|---|---|
+| Amplifier core | 106.2 x 98.0 um | 4,915 um2 |
+| Bias block | 40.0 x 78.9 um | 421 um2 |
+| Power switch | 38.0 x 29.0 um | 665 um2 |
+| Logic, stock flow die | 34.08 x 20.58 um | none |
+| Placed readout with the antenna, detector and logic boxes | 150.0 x 149.85 um | 6,001 um2 |
+
+A pixel holds 6,001 um2 of MIM, so the kit's recommended 174,800 um2 a chip (rule MIM.gR) allows 29 pixels, or 24 with the column's 0.8 pF at each output. The floorplan is in the README.
 
 ## Block diagram
 
@@ -65,50 +75,54 @@ In operation the detector's rectified voltage appears on `det` against the dark 
 
 ## Results
 
-Every figure names the corners it covers and the netlist it comes from. "Extracted" means the amplifier core from its extracted layout (capacitance only) with the detector, bias block, power switch and logic as schematics. "Schematic" means the detector's own schematic, alone. "Model" means the real-number model in Icarus, and "RTL" and "flow" mean the logic's own benches and its run through the stock OpenROAD flow. The runs are:
+Every figure names the corners it covers and the netlist it comes from. "Extracted" means the placed readout (core, bias block and power switch with the routes between them) from its extracted layout (capacitance only), with identical fingers joined, and the detectors and logic as a schematic and gate netlists. "Schematic" means the detector's own schematic, alone. "Model" means the real-number model in Icarus, and "RTL" and "flow" mean the logic's own benches and its run through the stock OpenROAD flow. The runs are:
 
-- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit b62eebd (`signoff run` on `signoff/amplifier.toml` and `signoff/pixel.toml`, side by side), which ended SIGNOFF PASS on both.
-- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on the sources of commit 92f9b31, whose sweeps are drawn below. They predate the redrawn core, the merged bias groups and the input clamps and were not rerun.
-- **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`) on the same sources, recorded in `doc/overload.md`.
+- **CI**: the sign-off run that `bash .ci/run` made on a clean clone of commit cb6ec9e (`signoff run` on the amplifier's, bias block's, power switch's, readout's and pixel's configurations), which ended SIGNOFF PASS on all five.
+- **Plots**: `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`) on a clone of commit 1276fb7, whose design is that of the CI run; its sweeps are drawn below.
+- **Overload**: `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0`) on the same clone, recorded in `doc/overload.md`.
 
 | Parameter | Limit | Worst | Range | Corners | Source | Run |
 |---|---|---|---|---|---|---|
 | Responsivity, 606 GHz, 0.4 uW available, open circuit | at least 160 V/W | 513.7 V/W | | tt | schematic | CI |
 | Square law in strong inversion, deviation | at most 30% | 25.67% | | tt | schematic | CI |
-| NEP at 16 kHz (stretch) | at most 500 pW/rtHz | 207.2 pW/rtHz | | tt | extracted | CI |
-| Gain at 16 kHz | 29 to 31 dB | 29.69 dB | 29.69 to 29.95 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Gain at 16 kHz, mismatch | 29 to 31 dB | 29.67 dB | 29.67 to 29.97 dB | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Gain at 16 kHz, amplifier configuration | 29 to 31 dB | 29.69 dB | | tt, ss_cold, ff_hot | extracted | CI |
-| Bandwidth (-3 dB), 1 pF per output | at least 50 kHz | 141.0 kHz | 141.0 to 154.6 kHz | tt, ss_cold, ff_hot | extracted | CI |
-| High-pass corner (-3 dB), earlier core | no row | 1066 Hz | 783 to 1066 Hz | tt, ss_cold, ff_hot | extracted | Plots |
-| Input noise at 16 kHz, detector included | at most 150 nV/rtHz | 121.3 nV/rtHz | 99.4 to 121.3 nV/rtHz | tt, ss_cold, ff_hot | extracted | CI |
-| Phase margin, differential | at least 60 deg | 100.8 deg | 100.8 to 106.7 deg | tt, ss_cold, ff_hot | extracted | CI |
-| Phase margin, reset closed | at least 60 deg | 80.2 deg | 80.2 deg over mc, 80.4 to 80.8 deg nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Phase margin, common mode | at least 45 deg | 61.4 deg | 61.4 to 64.6 deg | tt, ss_cold, ff_hot | extracted | CI |
-| Power, vdda and vddd, bench current excluded | at most 18 uW | 13.35 uW | | tt | extracted | CI |
-| Power-down current after a wake cycle | at most 100 nA | 56.1 nA | vdda 15.7, vddd 39.4, ibias 1.0 nA | ff_hot | extracted | CI |
-| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 6.71 us | 5.27 to 6.71 us | tt, ss_cold, ff_hot | extracted | CI |
-| Wake-up, mismatch | at most 20 us | 11.35 us | 5.98 to 11.35 us | tt, 10 mc | extracted | CI |
-| AM output against detector times gain | at most 1 dB | 0.474 dB | 0.451 to 0.474 dB | tt, ss_cold, ff_hot | extracted | CI |
-| AM output step | at least 5 mV | 7.58 mV | 7.58 to 16.97 mV | tt, ss_cold, ff_hot | extracted | CI |
-| AM run against its converged reference | at most 2% | 1.05% | 0.93 to 1.05% | tt, ss_cold, ff_hot | schematic | CI |
-| OTA input DC against Vcm | at most 50 mV | 4.51 mV | 1.27 to 4.51 mV | tt, ss_cold, ff_hot | extracted | CI |
-| Output common mode against Vcm | at most 50 mV | 36.2 mV | 27.0 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Differential step at reset release | at most 2 mV | 0.36 mV | 0.001 to 0.36 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Reset switch on-resistance | at most 5 kOhm | 2.74 kOhm | 0.31 to 2.74 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.66 dB | 29.66 to 29.91 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 29.89 dB | 29.89 to 29.93 dB | ss_cold, 10 mc | extracted | CI |
-| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.026 dB | 0.019 to 0.026 dB | tt, ss_cold, ff_hot | model, extracted | CI |
-| Model's own 16 kHz gain | 29 to 31 dB | 29.67 dB | 29.67 to 29.92 dB | tt, ss_cold, ff_hot | model | CI |
+| NEP at 16 kHz (stretch) | at most 500 pW/rtHz | 206.3 pW/rtHz | | tt | extracted | CI |
+| Gain at 16 kHz | 29 to 31 dB | 30.28 dB | 30.03 to 30.28 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz, mismatch | 29 to 31 dB | 30.30 dB | 30.01 to 30.30 dB | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz, core configuration (core alone extracted) | 29 to 31 dB | 30.28 dB | 30.03 to 30.28 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz, readout configuration | 29 to 31 dB | 30.28 dB | 30.03 to 30.28 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Bandwidth (-3 dB), 1 pF per output | at least 50 kHz | 144.1 kHz | 144.1 to 155.3 kHz | tt, ss_cold, ff_hot | extracted | CI |
+| High-pass corner (-3 dB) | no row | 899 Hz | 820 to 899 Hz | tt, ss_cold, ff_hot | extracted | Plots |
+| Input noise at 16 kHz, detector included | at most 150 nV/rtHz | 121.1 nV/rtHz | 98.7 to 121.1 nV/rtHz | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, differential | at least 60 deg | 101.2 deg | 101.2 to 107.5 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Phase margin, reset closed | at least 60 deg | 78.8 deg | 78.8 deg over mc, 79.0 to 79.5 deg nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Phase margin, common mode | at least 45 deg | 60.0 deg | 60.0 to 61.3 deg | tt, ss_cold, ff_hot | extracted | CI |
+| Power, vdda and vddd, bench current excluded | at most 18 uW | 14.45 uW | | tt | extracted | CI |
+| Power-down current after a wake cycle | at most 100 nA | 55.3 nA | vdda 14.9, vddd 39.4, ibias 1.0 nA | ff_hot | extracted | CI |
+| Wake-up, output within 1 mV (20 mV common mode) | at most 20 us | 6.71 us | 5.22 to 6.71 us | tt, ss_cold, ff_hot | extracted | CI |
+| Wake-up, mismatch | at most 20 us | 12.09 us | 5.99 to 12.09 us | tt, 10 mc | extracted | CI |
+| AM output against detector times gain | at most 1 dB | 0.252 dB | 0.159 to 0.252 dB | tt, ss_cold, ff_hot | extracted | CI |
+| AM output step | at least 5 mV | 8.10 mV | 8.10 to 18.28 mV | tt, ss_cold, ff_hot | extracted | CI |
+| AM run against its converged reference | at most 2% | 1.05% | 0.94 to 1.05% | tt, ss_cold, ff_hot | schematic | CI |
+| OTA input DC against Vcm | at most 50 mV | 3.19 mV | 0.78 to 3.19 mV | tt, ss_cold, ff_hot | extracted | CI |
+| Output common mode against Vcm | at most 50 mV | 33.6 mV | 26.8 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Differential step at reset release | at most 2 mV | 0.41 mV | 0.003 to 0.41 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Reset switch on-resistance | at most 5 kOhm | 2.80 kOhm | 0.31 to 2.80 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.92 dB | 29.92 to 30.13 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 30.10 dB | 30.10 to 30.15 dB | ss_cold, 10 mc | extracted | CI |
+| Vcm as a share of vdda, bias block alone | 37.6 to 44.5% | 39.65% | 39.65 to 41.25% | tt, ss_cold, ff_hot | bias block extracted | CI |
+| vddd current in power-down, power switch and sequencer | at most 44 nA | 0.50 nA | 0.0004 to 0.50 nA | tt, ss_cold, ff_hot | switch extracted | CI |
+| Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.038 dB | 0.010 to 0.038 dB | tt, ss_cold, ff_hot | model, extracted | CI |
+| Model's own 16 kHz gain | 29 to 31 dB | 30.25 dB | 30.05 to 30.25 dB | tt, ss_cold, ff_hot | model | CI |
 | Sequencer bench, failed checks | 0 | 0 | 80 checks made (at least 20) | no analog corner | RTL with the model | CI |
 | Reset test, unknown outputs after reset | 0 | 0 | RTL and gate netlists | no analog corner | RTL, gates | CI |
-| Setup slack, 5% derate | at least 0 ns | 299.3 ns | 299.3 to 299.7 ns | slow and fast Liberty | flow | CI |
-| Hold slack, 5% derate | at least 0 ns | 0.118 ns | 0.118 to 0.349 ns | slow and fast Liberty | flow | CI |
+| Setup slack, 5% derate | at least 0 ns | 299.3 ns | | slow and fast Liberty | flow | CI |
+| Hold slack, 5% derate | at least 0 ns | 0.124 ns | | slow and fast Liberty | flow | CI |
 | Routing violations | 0 | 0 | | | flow | CI |
-| Overload recovery, input common mode back within 50 mV of Vcm (earlier core) | no row | 646 us | 518 to 646 us | tt, ss_cold, ff_hot | extracted | Overload |
-| Overload excursion of the input common mode from Vcm (earlier core) | no row | 172.2 mV | 164.8 to 172.2 mV | tt, ss_cold, ff_hot | extracted | Overload |
+| Shapes on TopMetal1, TopMetal2 and their vias | 0 | 0 | | | flow | CI |
+| Overload recovery, input common mode back within 50 mV of Vcm | no row | 590 us | 553 to 590 us | tt, ss_cold, ff_hot | extracted | Overload |
+| Overload excursion of the input common mode from Vcm | no row | 161.4 mV | 155.3 to 161.4 mV | tt, ss_cold, ff_hot | extracted | Overload |
 
-The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz. The gain with the OTA input 50 mV over Vcm comes from equal currents into both gates (104 to 125 pA), which stand in for a larger gate current. The flow's setup slack is set by the bound on `pd`, half a clock period less the output delay.
+The 606 GHz rows (responsivity, square law and the responsivity inside the NEP) use device models beyond their validated range. The responsivity is extrapolated to zero step from runs at 100 and 200 steps a carrier period. A run at a quarter of that step (400 and 800 steps, `signoff sim signoff/pixel.toml detector_rf --corner tt --samples 0 --at steps=400` on commit 05c4cdf) gave 508.6 V/W, 1.0% under the CI figure. The square law is taken at tt with the gate at 0.66 V, 0.15 V over the threshold defined as the zero of the tangent to the triode conductance at Vds = 0. The AM rows use a 100 MHz carrier from a 100 ohm source in place of 606 GHz, at 170 mV peak differential EMF, against the detector alone with `det` loaded by the amplifier's Cin (2.39 pF) and its wire to vss, because at 100 MHz `det` is no RF ground and its rectified voltage depends on that load. The agreement holds at that EMF. Against the open detector, or at 300 mV against the same reference, the row fails. The gain with the OTA input 50 mV over Vcm comes from equal currents into both gates (104 to 125 pA), which stand in for a larger gate current. The flow's setup slack is set by the bound on `pd`, half a clock period less the output delay.
 
 ## Real-number model
 
@@ -136,28 +150,28 @@ The synchroniser clears on the edge of `pd` in the RTL, so a testbench must rais
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | OTA gain at low frequency | 63.2 dB | 63.4 dB | 62.6 dB |
-| OTA gain-bandwidth | 7.76 MHz | 8.26 MHz | 6.88 MHz |
-| OTA second pole | 11.4 MHz | 11.9 MHz | 10.3 MHz |
-| Cin, Cf, gate to ground (per side) | 2420, 75.7, 778 fF | 2640, 81.7, 769 fF | 2200, 69.8, 786 fF |
-| Pseudo-resistor, gate leakage | 2.64, 1.86 GOhm | 2.06, 3.03 GOhm | 3.16, 0.85 GOhm |
-| Power-down current | 1.76 nA | 0.12 nA | 54.9 nA |
+| OTA gain-bandwidth | 8.14 MHz | 8.65 MHz | 7.21 MHz |
+| OTA second pole | 10.4 MHz | 11.0 MHz | 9.4 MHz |
+| Cin, Cf, gate to ground (per side) | 2469, 74.1, 738 fF | 2687, 80.0, 727 fF | 2251, 68.2, 749 fF |
+| Pseudo-resistor, gate leakage | 2.61, 1.86 GOhm | 2.27, 3.27 GOhm | 2.93, 0.82 GOhm |
+| Power-down current | 1.75 nA | 0.12 nA | 54.8 nA |
 
-The model's power-down current comes from the pixel started in power-down, not from a run through wake-up and a second power-down. At ff_hot it is 1.2 nA under the wake-up bench's 56.1 nA, which is taken after a real power-down and is the figure the specification's row holds.
+The model's power-down current comes from the pixel started in power-down, not from a run through wake-up and a second power-down. At ff_hot it is 0.5 nA under the wake-up bench's 55.3 nA, which is taken after a real power-down and is the figure the specification's row holds.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model gain at 16 kHz (row model_own_gain, 29 to 31 dB) | 29.813 dB | 29.922 dB | 29.666 dB |
-| Transistor gain at 16 kHz | 29.836 dB | 29.947 dB | 29.685 dB |
-| Difference (row model_gain, at most 0.5 dB) | 0.023 dB | 0.026 dB | 0.019 dB |
-| Model bandwidth | 151.9 kHz | 156.1 kHz | 141.9 kHz |
-| Model high-pass corner | 770 Hz | 913 Hz | 696 Hz |
-| Model input noise at 16 kHz | 105.1 nV/rtHz | 97.7 nV/rtHz | 121.0 nV/rtHz |
+| Model gain at 16 kHz (row model_own_gain, 29 to 31 dB) | 30.167 dB | 30.245 dB | 30.052 dB |
+| Transistor gain at 16 kHz | 30.177 dB | 30.283 dB | 30.033 dB |
+| Difference (row model_gain, at most 0.5 dB) | 0.010 dB | 0.038 dB | 0.019 dB |
+| Model bandwidth | 153.4 kHz | 157.1 kHz | 143.4 kHz |
+| Model high-pass corner | 795 Hz | 848 Hz | 769 Hz |
+| Model input noise at 16 kHz | 106.4 nV/rtHz | 101.5 nV/rtHz | 120.4 nV/rtHz |
 
 ![Model against transistors](model_vs_transistors.png)
 
-The plot is drawn by `python3 scripts/plot_model.py` from the three model folders of the clean-clone run of b62eebd, as are the tables above.
+The plot is drawn by `python3 scripts/plot_model.py` from the three model folders of the clean-clone run of cb6ec9e, as are the tables above. The model's default parameters are the tt figures of that run.
 
-The long AM records run on the model only (`make am-long`, `doc/am_long.md`). With the typical parameters, the power keyed on and off at 16 kHz for 200 periods and a 1 kHz band-pass about 16 kHz, the SNR is -23.1 dB at 1 nW of available power, -3.1 dB at 10 nW and 16.9 dB at 100 nW. It rises 20 dB a decade, because the rectified voltage is proportional to the power.
+The long AM records run on the model only (`make am-long`, `doc/am_long.md`). With the typical parameters, the power keyed on and off at 16 kHz for 200 periods and a 1 kHz band-pass about 16 kHz, the SNR is -23.0 dB at 1 nW of available power, -3.0 dB at 10 nW and 17.0 dB at 100 nW (commit 7fc3afe). It rises 20 dB a decade, because the rectified voltage is proportional to the power.
 
 ## Plots
 
@@ -165,7 +179,7 @@ The long AM records run on the model only (`make am-long`, `doc/am_long.md`). Wi
 
 ![Input-referred noise at the three corners](noise.png)
 
-The two sweeps come from `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`, drawn by `scripts/plot_spectra.py`). Their benches are the chain and noise decks with a wider sweep and no rows, and they agree with CI at 16 kHz. The input noise falls roughly as 1/f up to a few tens of kilohertz and reaches its floor of 75 to 87 nV/rtHz near 400 kHz. At 16 kHz (dotted) it is 100 to 122 nV/rtHz. Beyond the bandwidth it rises again.
+The two sweeps come from `make plots` (`signoff sim signoff/pixel.toml gain_sweep noise_spectrum --corner tt,ss_cold,ff_hot --samples 0`, drawn by `scripts/plot_spectra.py`). Their benches are the chain and noise decks with a wider sweep and no rows, and they agree with CI at 16 kHz. The input noise falls roughly as 1/f up to a few tens of kilohertz and reaches its floor of 75 to 86 nV/rtHz near 350 kHz. At 16 kHz (dotted) it is 99 to 121 nV/rtHz. Beyond the bandwidth it rises again.
 
 ![Overload recovery at the three corners](overload.png)
 
@@ -175,7 +189,9 @@ The overload plot comes from the chosen-step runs of `make overload`, drawn by `
 
 ![One AM period at tt](chain_am.png)
 
-The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.py`.
+The wake-up and AM plots come from the tt folders of the clean-clone run of cb6ec9e, drawn by `scripts/plot_runs.py`.
+
+![The placed readout in its pixel](floorplan.png)
 
 ![Drawn amplifier core](thz_amplifier_layout.png)
 
@@ -183,18 +199,23 @@ The wake-up and AM plots come from CI's tt folders, drawn by `scripts/plot_runs.
 
 - The 606 GHz figures lie beyond the range over which the kit's device models are validated. Responsivity, square law and NEP are therefore estimates from the detector's schematic, and should be measured before they are relied on.
 - The macro has no power-on reset. The wake logic's synchroniser is cleared only by `pd`, so `pd` must be high while the supplies ramp.
-- A strong signal moves the amplifier's input operating point. A 100 mV detector step chopped at 16 kHz for 1 ms asks for about 3 V of differential output, and the pseudo-resistors rectify its edges, so the OTA input common mode rises by up to 172 mV over Vcm. Once the chopping stops it takes 518 to 646 us (ff_hot worst) to come back within 50 mV of Vcm, and it approaches Vcm slowly after that. The headroom is designed for an input within 50 mV of Vcm, so readings taken within 0.65 ms of such an overload are not covered by the results above. We have not simulated whether a reset pulse shortens the recovery. Each figure agreed within 0.7 us and 0.3 mV with a run at a quarter of the time step (`doc/overload.md`).
+- A strong signal moves the amplifier's input operating point. A 100 mV detector step chopped at 16 kHz for 1 ms asks for about 3 V of differential output, and the pseudo-resistors rectify its edges, so the OTA input common mode rises by up to 161 mV over Vcm. Once the chopping stops it takes 553 to 590 us (tt worst) to come back within 50 mV of Vcm, and it approaches Vcm slowly after that. The headroom is designed for an input within 50 mV of Vcm, so readings taken within 0.6 ms of such an overload are not covered by the results above. We have not simulated whether a reset pulse shortens the recovery. Each figure agreed within 1.1 us and 0.22 mV with a run at a quarter of the time step (`doc/overload.md`).
 - The `ibias` source must have real compliance, because the pin opens in power-down.
-- The input clamps hold `det` at zero during reset, so a steady (unchopped) RF level present while the pixel wakes is not stored by the reset. At release the output steps by the gain times the rectified voltage (about 6.5 mV at 0.4 uW) and decays with the high-pass. At the corner with the 1.35 kHz high-pass this still moves the output by about 0.94 mV between 20 and 40 us at 0.4 uW, and by more above about 0.5 uW, which the 1 mV wake-up band does not cover. With the intended 16 kHz chopping the error at release is the same as without the clamps. This is a hand estimate from a review of the clamps; it was not simulated.
+- The input clamps hold `det` at zero during reset, so a steady (unchopped) RF level present while the pixel wakes is not stored by the reset. At release the output steps by the gain times the rectified voltage (about 6.5 mV at 0.4 uW) and decays with the high-pass. A steady RF level present through the wake-up is not covered by the wake-up figures. At 0.4 uW the output still leaves the 1 mV band after 20 us at the fast corner at 1.32 V and 0 C. With the intended 16 kHz chopping the error at release is the same as without the clamps.
 - Noise figures come from `.noise` with the reset switches open. ngspice has no periodic noise analysis, so the clock, which keeps running while the pixel is awake, is absent from them. The AM run simulates the clocked pixel in transient, where the devices are silent.
-- The extraction holds capacitance only. No wire resistance or inductance of the core is simulated.
+- The extraction holds capacitance only. No wire resistance or inductance of the readout is simulated, and the pixel's benches join identical fingers of the extraction into one instance with m, which reads the same figures (see the README).
+- The logic's box is sized from a stock-flow run that puts the wake logic and the sequencer on one supply. In the pixel the sequencer sits on `vddd_sw` behind the power switch, so a layout of the logic with the sequencer on rails of its own is still to be made, and the readout's `vddd` and `vddd_sw` lines must meet separate rails.
+- Pixels abut at the 150 um pitch: Metal5, MIM and the top metals keep 0.82 um from every edge of the readout. A tiled array was checked by a design review's DRC run on the first placement, not on this one; the readout's own row reads the keep-out from its GDS.
 - The real-number model's noise is white at its 16 kHz density, so it has no flicker noise and reads too little below a few kilohertz. Its responsivity is the tt figure at every corner, and it has no overload behaviour beyond clipping at the rails.
 
 ### Open items
 
 These items stand in `signoff/pending`.
 
-- The 16 kHz gain is 29.69 dB at ff_hot (29.69 to 29.95 dB over the corners), which meets the specification's 29 to 31 dB but lies 0.015 dB under our own aim of 30 +/- 0.3 dB. 37 input units would centre it, but the array's common centroid would no longer be exact.
+- The 16 kHz gain is 30.03 to 30.28 dB over the corners, inside our own aim of 30 +/- 0.3 dB, but reaches 30.303 dB under mismatch at ss_cold, 0.003 dB over it (the specification's limit is 29 to 31 dB). 36 input units is the only count near 30 dB whose array keeps an exact common centroid.
 - The OTA reaches 62.6 to 63.4 dB of open-loop gain (the model bench), not the 66 dB of the plan, because the kit's lv NMOS keeps gm/gds near 30 to 50 at any length. The capacitor ratio (36 units) makes up the loss.
-- The model's responsivity comes from the detector's 606 GHz run at tt. That run (about 8 minutes) is not repeated at ss_cold and ff_hot, where the specification sets no responsivity.
-- The model's power-down constant is taken from the pixel started in power-down rather than after a wake cycle (54.9 nA at ff_hot against 56.1 nA after a real power-down).
+- At ss_cold with the OTA input 50 mV over Vcm the NMOS output cascode keeps 67 to 68 mV to its saturation edge, under the plan's 80 mV.
+- The logic's layout with two supplies (above) is not built.
+- The wake-up and AM benches have not been repeated at a quarter of their step on the placed readout, and the AM run's convergence record and the crossed corners predate it.
+- The model's responsivity comes from the detector's 606 GHz run at tt. That run (about 6 CPU-minutes) is not repeated at ss_cold and ff_hot, where the specification sets no responsivity.
+- The model's power-down constant is taken from the pixel started in power-down rather than after a wake cycle (54.8 nA at ff_hot against 55.3 nA after a real power-down).

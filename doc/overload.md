@@ -8,10 +8,11 @@ distance of that common mode from Vcm after the chopping starts. Each corner run
 and again at 0.25 us, and a figure counts where the two agree within 2%.
 
 This file is written by `scripts/overload_report.py` from the log of `make overload` (`signoff sim signoff/pixel.toml overload --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/overload/run`),
-on the amplifier core's extracted layout; do not edit it.
+on the drawn blocks' extracted layouts; do not edit it.
+It ran on commit 1276fb7.
 
 | Corner | Recovery | Quarter step | Difference | Excursion | Quarter step | Difference | Counts |
 |---|---|---|---|---|---|---|---|
-| tt | 614 us | 614 us | 0.5 us | 172.2 mV | 172.0 mV | 0.23 mV | yes |
-| ss_cold | 518 us | 517 us | 0.3 us | 164.8 mV | 164.6 mV | 0.26 mV | yes |
-| ff_hot | 646 us | 645 us | 0.7 us | 164.8 mV | 164.5 mV | 0.26 mV | yes |
+| tt | 590 us | 590 us | 0.7 us | 161.4 mV | 161.3 mV | 0.14 mV | yes |
+| ss_cold | 553 us | 552 us | 1.1 us | 155.5 mV | 155.4 mV | 0.09 mV | yes |
+| ff_hot | 576 us | 575 us | 0.9 us | 155.3 mV | 155.1 mV | 0.22 mV | yes |
