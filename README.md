@@ -55,7 +55,7 @@ The figures below come from the sign-off run that `bash .ci/run` made on a clean
 | NEP, 16 kHz (stretch) | at most 500 pW/rtHz | 206.3 pW/rtHz | tt | | 207.2 |
 | Gain, 16 kHz | 29 to 31 dB | 30.28 dB | ss_cold | 30.03 to 30.28 dB | 29.69 to 29.95 |
 | Gain, mc (own row) | 29 to 31 dB | 30.30 dB | ss_cold | 30.01 to 30.30 dB | 29.67 to 29.97 |
-| Gain with the OTA input 50 mV over Vcm (own row) | 29 to 31 dB | 29.92 dB | ff_hot | 29.92 to 30.13 dB; 30.10 to 30.15 dB over mc at ss_cold | 29.66 to 29.91 |
+| Gain with the OTA input 50 mV over Vcm (own row) | 29 to 31 dB | 30.13 dB | ss_cold | 29.92 to 30.13 dB; 30.10 to 30.15 dB over mc at ss_cold | 29.66 to 29.91 |
 | Core gain, amplifier configuration | 29 to 31 dB | 30.28 dB | ss_cold | 30.03 to 30.28 dB | 29.69 to 29.95 |
 | Gain of the placed readout, readout configuration (own row) | 29 to 31 dB | 30.28 dB | ss_cold | 30.03 to 30.28 dB | |
 | Bandwidth | at least 50 kHz | 144.1 kHz | ff_hot | 144.1 to 155.3 kHz | 141.0 to 154.6 |
@@ -96,7 +96,7 @@ The overload recovery (`doc/overload.md`) and the gain and noise plots were reru
 
 ## Sign-off time
 
-The same clean-clone run took 27 min 36 s of wall time and 178.9 CPU-minutes on 8 cores (the shell's `times` over the whole `.ci/run`, which prints both at its end), against 27 min 52 s and 179.2 CPU-minutes for b62eebd with only the core drawn. No run of the placed readout was made on 2 cores. The last one, of 561f81b at 206.5 CPU-minutes, took 105 min 43 s, so by its 178.9 CPU-minutes this run would need about 90 minutes there, within CI's 120. CI starts every run of the pixel's sign-off at once on 8 cores or more and the AM transients take a raised priority, so the AM run's three corners set the wall time and the other runs share the remaining cores. The drawn blocks' four configurations run one after another beside it.
+The same clean-clone run took 27 min 36 s of wall time and 178.9 CPU-minutes on 8 cores (the shell's `times` over the whole `.ci/run`, which prints both at its end), against 27 min 52 s and 179.2 CPU-minutes for b62eebd with only the core drawn. No run of the placed readout was made on 2 cores. The last one, of 561f81b at 206.5 CPU-minutes, took 105 min 43 s, so by its 178.9 CPU-minutes this run would need about 90 minutes there, within CI's 120. CI starts every run of the pixel's sign-off at once on 8 cores or more and the AM transients take a raised priority, so the AM run's three corners set the wall time and the other runs share the remaining cores. The drawn blocks' four configurations run one after another beside it. A later clean-clone run of c380955, whose changes after cb6ec9e are documents, plots, the pending list, the model's default parameters and the AM deck's progress printing (off in the sign-off), ended SIGNOFF PASS on all five configurations with the same figures, in 24 min 53 s and 158.1 CPU-minutes on 8 cores; its wake-up, AM, model and logic plots are the same files byte for byte.
 
 The extracted bias block alone made every whole-pixel run 14 to 22% slower, because Magic extracts every finger as a device (87 transistors against 38 in the schematic). The pixel's configuration therefore simulates each drawn block from Magic's extraction with identical fingers joined into one instance with m (`scripts/merge_fingers.py`, `make extracted`): the core's 171 transistors become 71 instances and the bias block's 87 become 53. Joined copies are exactly parallel in a capacitance-only extraction and the kit scales an instance's mismatch with 1/sqrt(m l w), so the figures are the same (chain_ac at every corner to the printed digit, a wake-up run at tt 5.983 us and 14.454 uW either way), and each block's own configuration still signs off Magic's extraction as it is. Fingers joined into one multi-finger instance (ng) were tried first and moved the gain by 0.045 dB, because the kit's model then gives a different gate capacitance.
 
@@ -137,7 +137,7 @@ The logic (`thz_control`: the wake logic and the sequencer) is placed and routed
 
 ![Routed logic](doc/logic_layout.png)
 
-The plot is drawn from the flow's final GDS in the clean-clone sign-off by `$PYTHON_EXE scripts/plot_layout.py`.
+The plot is drawn from the flow's final GDS in the clean-clone sign-off by `$PYTHON_EXE scripts/plot_layout.py build/signoff/pixel/spec/sequencer_flow/tt/flow/results/ihp-sg13g2/thz_control/base/6_final.gds doc/logic_layout.png --width 500`.
 
 ## Use
 

@@ -107,8 +107,8 @@ Every figure names the corners it covers and the netlist it comes from. "Extract
 | Output common mode against Vcm | at most 50 mV | 33.6 mV | 26.8 mV nominal | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
 | Differential step at reset release | at most 2 mV | 0.41 mV | 0.003 to 0.41 mV | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
 | Reset switch on-resistance | at most 5 kOhm | 2.80 kOhm | 0.31 to 2.80 kOhm | tt, ss_cold, ff_hot, 10 mc each | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 29.92 dB | 29.92 to 30.13 dB | tt, ss_cold, ff_hot | extracted | CI |
-| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 30.10 dB | 30.10 to 30.15 dB | ss_cold, 10 mc | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm | 29 to 31 dB | 30.13 dB | 29.92 to 30.13 dB | tt, ss_cold, ff_hot | extracted | CI |
+| Gain at 16 kHz with the OTA input 50 mV over Vcm, mismatch | 29 to 31 dB | 30.15 dB | 30.10 to 30.15 dB | ss_cold, 10 mc | extracted | CI |
 | Vcm as a share of vdda, bias block alone | 37.6 to 44.5% | 39.65% | 39.65 to 41.25% | tt, ss_cold, ff_hot | bias block extracted | CI |
 | vddd current in power-down, power switch and sequencer | at most 44 nA | 0.50 nA | 0.0004 to 0.50 nA | tt, ss_cold, ff_hot | switch extracted | CI |
 | Model's 16 kHz gain against the transistors | at most 0.5 dB | 0.038 dB | 0.010 to 0.038 dB | tt, ss_cold, ff_hot | model, extracted | CI |
