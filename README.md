@@ -90,7 +90,7 @@ The figures below come from the sign-off run that `bash .ci/run` made on a clean
 
 The "before" column is the clean-clone sign-off of b62eebd, when only the 235 um core was drawn. Four figures moved by more than their noise. The gain rose by 0.34 dB, because the compact core couples 4.4 fF from each gate to its output against 8 to 10 fF before (36 input units stay, the only count near 30 dB whose centroid can be exact). It now sits inside its 30 +/- 0.3 dB aim at every corner but reaches 30.303 dB under mismatch at ss_cold. The power rose by 1.1 uW, because the bias block's Vcm divider is now 26 rhigh units of 811 kOhm (1.5 uA against 0.58 uA). The AM comparison fell from 0.47 to 0.25 dB with the new core, and the common-mode margin from 61.4 to 60.0 deg. The mismatch figures are not sample for sample comparable with earlier runs, because the drawn blocks and the joined fingers changed the instances that draw their mismatch.
 
-The OTA's open-loop gain is 62.6 to 63.4 dB (the model bench) against the plan's 66 dB, the gain under mismatch goes 0.003 dB past its aim at ss_cold (30.303 dB), and the NMOS output cascode keeps 67 to 68 mV to its saturation edge at ss_cold against the plan's 80 mV; these stand in `signoff/pending`. The detector's 606 GHz responsivity was also run at a quarter of its step (400 and 800 steps a period, on commit 05c4cdf): 508.6 V/W, 1.0% under the figure above; the detector has not changed since. The wake-up bench was last repeated at a quarter of its 50 ns cap, and the AM run with its former 5 ns cap, before the readout was drawn. The wake-up figures agreed within 0.05% at every corner (`--at tstep=12.5n`), and the AM run at tt read 0.4624 dB and 11.649 mV against 0.4621 dB and 11.650 mV with the old 5 ns cap and chgtol = 1e-16 (commits aa99eda and 736c9b5, before the input clamps). No such run of the placed readout is recorded, and the item stands in `signoff/pending`.
+The OTA's open-loop gain is 62.6 to 63.4 dB (the model bench) against the plan's 66 dB, the gain under mismatch goes 0.003 dB past its aim at ss_cold (30.303 dB in the run of c380955), and the NMOS output cascode keeps 67 to 68 mV to its saturation edge at ss_cold against the plan's 80 mV; these stand in `signoff/pending`. The detector's 606 GHz responsivity was also run at a quarter of its step (400 and 800 steps a period, on commit 05c4cdf): 508.6 V/W, 1.0% under the figure above; the detector has not changed since. The wake-up bench was last repeated at a quarter of its 50 ns cap, and the AM run with its former 5 ns cap, before the readout was drawn. The wake-up figures agreed within 0.05% at every corner (`--at tstep=12.5n`), and the AM run at tt read 0.4624 dB and 11.649 mV against 0.4621 dB and 11.650 mV with the old 5 ns cap and chgtol = 1e-16 (commits aa99eda and 736c9b5, before the input clamps). No such run of the placed readout is recorded, and the item stands in `signoff/pending`.
 
 The overload recovery (`doc/overload.md`) and the gain and noise plots were rerun on a clone of 1276fb7, and the long AM records on the model (`doc/am_long.md`) on 7fc3afe, whose designs are that of cb6ec9e. The AM run's convergence (`doc/am_reference.md`, commit 973939c) and each block's shortest bench at the crossed corners (`doc/crossed_corners.md`, commit 1305cb0) were not rerun. They predate the drawn readout, and the AM record also the step settings of today's AM run (the step guide's 100 fF capacitors with the default chgtol and a 50 ns cap, which read the detector alone within 0.003% of the old guide); both stand in `signoff/pending`. Each record names the commit it ran on, and `doc/datasheet.md` collects them.
 
